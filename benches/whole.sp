@@ -1,0 +1,74 @@
+* Foudra whole circuit, 16 amplitude codes in one transient
+
+.include spice/foudra_core.spice
+.include spice/foudra_array.spice
+.include spice/foudra_output_network.spice
+.include build/decoder/foudra_decoder.spice
+.include params/trim.spice
+
+.param f_lo=900e6
+.param t_lo={1/f_lo}
+.param t_bb={8/f_lo}
+
+* Supplies: vdd feeds the delay lines, LO buffers and arrays, vddd the decoder
+vvdd vdd 0 {vdd}
+vvddd vddd 0 {vdd}
+
+* LO, 0 to vdd with 50 ps edges through 50 ohm
+vlo lo_src 0 pulse(0 {vdd} 0 50p 50p {t_lo/2-50p} {t_lo})
+rlo lo_src lo_in 50
+
+* Baseband clock at f_LO/8, rising at each code boundary
+vbb bb_src 0 pulse(0 {vdd} 0 50p 50p {t_bb/2-50p} {t_bb})
+rbb bb_src bb_clk 50
+
+* Reset for two baseband periods, released between clock edges
+vrst rst_src 0 pwl(0 0 {1.5*t_bb} 0 {1.5*t_bb+50p} {vdd})
+rrst rst_src rst_n 50
+
+* Amplitude code, changed half a period ahead of the edge that registers it:
+* 2 6 10 14 18 22 26 31 35 39 43 47 51 55 59 62
+vacw5 acw5_src 0 pwl(0 0 84.4444n 0 84.4944n {vdd})
+vacw4 acw4_src 0 pwl(0 0 48.8889n 0 48.9389n {vdd} 84.4444n {vdd} 84.4944n 0 120.0000n 0 120.0500n {vdd})
+vacw3 acw3_src 0 pwl(0 0 31.1111n 0 31.1611n {vdd} 48.8889n {vdd} 48.9389n 0 66.6667n 0 66.7167n {vdd}
++ 84.4444n {vdd} 84.4944n 0 102.2222n 0 102.2722n {vdd} 120.0000n {vdd} 120.0500n 0 137.7778n 0 137.8278n {vdd})
+vacw2 acw2_src 0 pwl(0 0 22.2222n 0 22.2722n {vdd} 31.1111n {vdd} 31.1611n 0 40.0000n 0 40.0500n {vdd}
++ 48.8889n {vdd} 48.9389n 0 57.7778n 0 57.8278n {vdd} 66.6667n {vdd} 66.7167n 0 75.5556n 0 75.6056n {vdd}
++ 84.4444n {vdd} 84.4944n 0 93.3333n 0 93.3833n {vdd} 102.2222n {vdd} 102.2722n 0 111.1111n 0 111.1611n {vdd}
++ 120.0000n {vdd} 120.0500n 0 128.8889n 0 128.9389n {vdd} 137.7778n {vdd} 137.8278n 0 146.6667n 0 146.7167n {vdd})
+vacw1 acw1_src 0 pwl(0 0 13.3333n 0 13.3833n {vdd})
+vacw0 acw0_src 0 pwl(0 0 75.5556n 0 75.6056n {vdd} 146.6667n {vdd} 146.7167n 0)
+racw5 acw5_src acw[5] 50
+racw4 acw4_src acw[4] 50
+racw3 acw3_src acw[3] 50
+racw2 acw2_src acw[2] 50
+racw1 acw1_src acw[1] 50
+racw0 acw0_src acw[0] 50
+
+* Trim code from the committed parameter file
+vtrim2 trim2_src 0 {vdd*floor(trim_code/4)}
+vtrim1 trim1_src 0 {vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
+vtrim0 trim0_src 0 {vdd*(trim_code-2*floor(trim_code/2))}
+rtrim2 trim2_src trim[2] 1k
+rtrim1 trim1_src trim[1] 1k
+rtrim0 trim0_src trim[0] 1k
+
+* Circuit
+xcore lo_in bb_clk rst_n acw[5] acw[4] acw[3] acw[2] acw[1] acw[0] trim[2] trim[1] trim[0]
++ main_p main_m peak_p peak_m vdd vddd 0 foudra_core
+xnetwork main_p main_m peak_p peak_m out 0 foudra_output_network
+rload out 0 50
+
+.option klu
+.save v(out) v(lo_src) i(vvdd)
+.tran 5p 160n 0 20p
+
+.control
+run
+let out = v(out)
+let idd = -i(vvdd)
+let lo = v(lo_src)
+set wr_singlescale
+set wr_vecnames
+wrdata whole.dat out idd lo
+.endc

@@ -1,0 +1,3 @@
+# Project cells after the kit's own set-up
+source $env(PDK_ROOT)/$env(PDK)/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
