@@ -2,11 +2,11 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export PDK_ROOT PDK
 
-CELLS := foudra_delay_line foudra_lo_buffer foudra_unit
+CELLS := foudra_delay_line foudra_lo_buffer foudra_unit foudra_lo_gate
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists check test signoff whole clean
-all: netlists decoder
+.PHONY: all netlists check test signoff whole mismatch clean
+all: netlists decoder layout
 
 # Leaf cells
 
@@ -28,11 +28,18 @@ check: test signoff
 test:
 	python3 -m pytest -v tests
 
+# Every configuration in signoff/: the drawn main array first, then the whole macro
 signoff: all
+	signoff run signoff/foudra_main_array.toml
 	signoff run signoff/foudra.toml
 
+# The nominal circuit alone: one run of about 2 GB
 whole: all
-	signoff sim signoff/foudra.toml whole --corner tt
+	signoff sim signoff/foudra.toml whole --corner tt --samples 0
+
+# The six mismatch samples of the inl row, and the nominal run: seven runs of about 2 GB each
+mismatch: all
+	signoff sim signoff/foudra.toml whole --corner tt -j 7
 
 clean:
 	rm -rf build
@@ -56,3 +63,60 @@ $(DECODER_DIR)/foudra_decoder.json $(DECODER_DIR)/foudra_decoder.v &: rtl/foudra
 
 $(DECODER_DIR)/foudra_decoder.spice: $(DECODER_DIR)/foudra_decoder.json scripts/yosys_to_spice.py $(DECODER_KIT)
 	python3 scripts/yosys_to_spice.py $< $(DECODER_KIT) $@
+
+# Trim search
+# The full search holds one whole-circuit transient about twice the length of
+# the whole testbench's, so it runs here and CI only checks the neighbours.
+
+TRIM_OUT := build/signoff/trim_search
+
+# signoff sim also exits 1 when trim_recorded misses, which is what a new best
+# code looks like, so the record step decides: it takes only a complete search.
+.PHONY: trim
+trim: all
+	signoff sim signoff/foudra.toml trim --corner tt --samples 0 --out $(TRIM_OUT) -D trim_search=full \
+	    || echo "signoff sim reported a missed row or a failed run"
+	python3 scripts/trim.py record $(TRIM_OUT)/spec/trim/tt/command.log
+
+# Crossed corners
+# Outside CI. Each crossing gets a signoff sim of its own, so that signoff's
+# table gives the status of every row there, with two benches at a time.
+# signoff sim exits 1 on a missed row as on a failed run, so every crossing
+# runs, the table is written, and then the target fails.
+
+CROSSED_CONFIG := crossed/foudra_crossed.toml
+CROSSED_OUT := build/crossed
+CROSSED_LIST = python3 -c 'import sys, tomllib; print(" ".join(item["name"] for item in tomllib.load(open(sys.argv[1], "rb"))[sys.argv[2]]))' $(CROSSED_CONFIG)
+
+.PHONY: crossed
+crossed: all
+	@mkdir -p $(CROSSED_OUT)
+	status=0; \
+	for corner in $$($(CROSSED_LIST) corner); do \
+	    echo "crossing $$corner"; \
+	    signoff sim $(CROSSED_CONFIG) $$($(CROSSED_LIST) bench) --corner $$corner --samples 0 -j 2 \
+	        --out $(CROSSED_OUT)/$$corner > $(CROSSED_OUT)/$$corner.log 2>&1 || status=1; \
+	    cat $(CROSSED_OUT)/$$corner.log; \
+	done; \
+	python3 scripts/crossed_table.py $(CROSSED_CONFIG) $(CROSSED_OUT) doc/crossed_corners.rst \
+	    --command "make crossed" || status=1; \
+	exit $$status
+
+# Main array layout
+# Magic runs in a fresh folder of its own, because it would read a stale .mag there in
+# place of a cell that the script draws.
+
+LAYOUT_DIR := build/layout
+
+.PHONY: layout
+layout: $(LAYOUT_DIR)/foudra_main_array.gds
+
+$(LAYOUT_DIR)/foudra_main_array.gds: layout/foudra_main_array.tcl
+	@rm -rf $(LAYOUT_DIR)/magic
+	@mkdir -p $(LAYOUT_DIR)/magic
+	@echo "drawing foudra_main_array"
+	cd $(LAYOUT_DIR)/magic && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
+	    ../../../layout/foudra_main_array.tcl < /dev/null > ../magic.log 2>&1
+	@test -s $(LAYOUT_DIR)/magic/foudra_main_array.gds || (echo "magic wrote no GDS (see $(LAYOUT_DIR)/magic.log)"; exit 1)
+	mv $(LAYOUT_DIR)/magic/foudra_main_array.gds $@
+	@grep '^unit cell\|^array' $(LAYOUT_DIR)/magic.log

@@ -8,7 +8,8 @@
 
 .param f_lo=900e6
 .param t_lo={1/f_lo}
-.param t_bb={8/f_lo}
+.param cycles_per_code=8
+.param t_bb={cycles_per_code/f_lo}
 
 * Supplies: vdd feeds the delay lines, LO buffers and arrays, vddd the decoder
 vvdd vdd 0 {vdd}
@@ -18,7 +19,7 @@ vvddd vddd 0 {vdd}
 vlo lo_src 0 pulse(0 {vdd} 0 50p 50p {t_lo/2-50p} {t_lo})
 rlo lo_src lo_in 50
 
-* Baseband clock at f_LO/8, rising at each code boundary
+* Baseband clock, rising at each code boundary
 vbb bb_src 0 pulse(0 {vdd} 0 50p 50p {t_bb/2-50p} {t_bb})
 rbb bb_src bb_clk 50
 
@@ -27,17 +28,22 @@ vrst rst_src 0 pwl(0 0 {1.5*t_bb} 0 {1.5*t_bb+50p} {vdd})
 rrst rst_src rst_n 50
 
 * Amplitude code, changed half a period ahead of the edge that registers it:
-* 2 6 10 14 18 22 26 31 35 39 43 47 51 55 59 62
-vacw5 acw5_src 0 pwl(0 0 84.4444n 0 84.4944n {vdd})
-vacw4 acw4_src 0 pwl(0 0 48.8889n 0 48.9389n {vdd} 84.4444n {vdd} 84.4944n 0 120.0000n 0 120.0500n {vdd})
-vacw3 acw3_src 0 pwl(0 0 31.1111n 0 31.1611n {vdd} 48.8889n {vdd} 48.9389n 0 66.6667n 0 66.7167n {vdd}
-+ 84.4444n {vdd} 84.4944n 0 102.2222n 0 102.2722n {vdd} 120.0000n {vdd} 120.0500n 0 137.7778n 0 137.8278n {vdd})
-vacw2 acw2_src 0 pwl(0 0 22.2222n 0 22.2722n {vdd} 31.1111n {vdd} 31.1611n 0 40.0000n 0 40.0500n {vdd}
-+ 48.8889n {vdd} 48.9389n 0 57.7778n 0 57.8278n {vdd} 66.6667n {vdd} 66.7167n 0 75.5556n 0 75.6056n {vdd}
-+ 84.4444n {vdd} 84.4944n 0 93.3333n 0 93.3833n {vdd} 102.2222n {vdd} 102.2722n 0 111.1111n 0 111.1611n {vdd}
-+ 120.0000n {vdd} 120.0500n 0 128.8889n 0 128.9389n {vdd} 137.7778n {vdd} 137.8278n 0 146.6667n 0 146.7167n {vdd})
-vacw1 acw1_src 0 pwl(0 0 13.3333n 0 13.3833n {vdd})
-vacw0 acw0_src 0 pwl(0 0 75.5556n 0 75.6056n {vdd} 146.6667n {vdd} 146.7167n 0)
+* 2 8 12 16 20 24 28 31 35 39 43 47 51 55 59 62
+vacw5 acw5_src 0 pwl(0 0 {9.5*t_bb} 0 {9.5*t_bb+50p} {vdd})
+vacw4 acw4_src 0 pwl(0 0 {4.5*t_bb} 0 {4.5*t_bb+50p} {vdd} {9.5*t_bb} {vdd} {9.5*t_bb+50p} 0
++ {13.5*t_bb} 0 {13.5*t_bb+50p} {vdd})
+vacw3 acw3_src 0 pwl(0 0 {2.5*t_bb} 0 {2.5*t_bb+50p} {vdd} {4.5*t_bb} {vdd} {4.5*t_bb+50p} 0
++ {6.5*t_bb} 0 {6.5*t_bb+50p} {vdd} {9.5*t_bb} {vdd} {9.5*t_bb+50p} 0 {11.5*t_bb} 0
++ {11.5*t_bb+50p} {vdd} {13.5*t_bb} {vdd} {13.5*t_bb+50p} 0 {15.5*t_bb} 0 {15.5*t_bb+50p} {vdd})
+vacw2 acw2_src 0 pwl(0 0 {3.5*t_bb} 0 {3.5*t_bb+50p} {vdd} {4.5*t_bb} {vdd} {4.5*t_bb+50p} 0
++ {5.5*t_bb} 0 {5.5*t_bb+50p} {vdd} {6.5*t_bb} {vdd} {6.5*t_bb+50p} 0 {7.5*t_bb} 0
++ {7.5*t_bb+50p} {vdd} {9.5*t_bb} {vdd} {9.5*t_bb+50p} 0 {10.5*t_bb} 0 {10.5*t_bb+50p} {vdd}
++ {11.5*t_bb} {vdd} {11.5*t_bb+50p} 0 {12.5*t_bb} 0 {12.5*t_bb+50p} {vdd} {13.5*t_bb} {vdd}
++ {13.5*t_bb+50p} 0 {14.5*t_bb} 0 {14.5*t_bb+50p} {vdd} {15.5*t_bb} {vdd} {15.5*t_bb+50p} 0
++ {16.5*t_bb} 0 {16.5*t_bb+50p} {vdd})
+vacw1 acw1_src 0 pwl(0 0 {1.5*t_bb} 0 {1.5*t_bb+50p} {vdd} {2.5*t_bb} {vdd} {2.5*t_bb+50p} 0
++ {8.5*t_bb} 0 {8.5*t_bb+50p} {vdd})
+vacw0 acw0_src 0 pwl(0 0 {8.5*t_bb} 0 {8.5*t_bb+50p} {vdd} {16.5*t_bb} {vdd} {16.5*t_bb+50p} 0)
 racw5 acw5_src acw[5] 50
 racw4 acw4_src acw[4] 50
 racw3 acw3_src acw[3] 50
@@ -61,7 +67,7 @@ rload out 0 50
 
 .option klu
 .save v(out) v(lo_src) i(vvdd)
-.tran 5p 160n 0 20p
+.tran 5p {18*t_bb} 0 20p
 
 .control
 run

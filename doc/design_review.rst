@@ -81,7 +81,8 @@ the specification added cases 9 and 10; nothing was simulated for it.
      - Once the main array is drawn, the whole, trim and model testbenches take the main
        array from the extracted netlist under its own cell name, with the peaking array
        still schematic, and the trim and the run time are measured again.
-     - not built yet: stands in the list of open items (main array layout)
+     - whole, trim and array testbenches, which hold the extracted main array; the
+       drawn array's own configuration (DRC, LVS, switch resistance)
    * - 10
      - The EVM lookup table would come from the model that it corrects, so the model's own
        errors cancel. A transistor phase step of 5 degrees above code 31 gives about
@@ -95,3 +96,81 @@ The readings found no fault in the NAND gating polarity, which drive is wide, th
 coding, the decoder mapping with the code 63 clamp, the transformer polarity, the
 cancellation of true and complement skew, the figure definitions, reset, a stuck LO, passive
 corners against transistors, MIM mismatch against INL, and settling.
+
+First-cut review
+----------------
+
+Once the first cut ran, a main unit's bottom plate, switch gates and the top nodes were
+saved in two whole-circuit runs at tt and ss_cold, and the revised plan was read again by
+one reader against the budgets and limits with hand arithmetic, phasor and power fits and a
+seeded OFDM calculation. The cases below came from that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 9 26 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - 11
+     - The AM-PM budget assumed linear switches. At tt the phase rose 0.44 degree a code
+       over codes 2 to 31 while the plate crossing moved 42 ps and the gates less than 1 ps.
+       At ss_cold the main half alone took 30 degrees.
+     - serious
+     - The AM-PM is treated as a switching transient with a charge term and a dead-time
+       term. The array testbench reproduces it in a few minutes a corner and is the loop
+       for every fix.
+     - array testbench rows array_ampm_main and array_ampm at every corner; whole
+       testbench row ampm
+   * - 12
+     - At full power the switches drop about a quarter of the supply at the slow corners,
+       so the peaking half gives less amplitude per code than the main half and INL reaches
+       2.09 LSB at ss_cold. The locked INL row is judged at tt only.
+     - moderate
+     - INL is printed at every corner by a stretch row of the project's own, and switch
+       width is weighed against efficiency at ss_hot.
+     - whole testbench stretch row inl_corners at every corner; row inl under mismatch
+       at tt
+   * - 13
+     - Wider switches alone cannot buy the main-half budget: 1.9 times wider gives 21.1 %
+       at code 31 at ss_hot, 3.1 times gives 132 mW at tt.
+     - serious
+     - A code-dependent compensation (a switched MIM on each drive rail of every enabled
+       unit), a shorter dead time, and the peaking LO path stopped while the peaking array
+       is idle. Wider gate drivers alone were tried and cost 4 points at code 31.
+     - array testbench at every corner (Design failures, "AM-PM over the corners, array
+       testbench"); rows efficiency_backoff and supply_power
+   * - 14
+     - A dead time with a 10 ps floor at ff_cold that tracks the poly resistor leaves 50 to
+       60 ps at ss_cold, where the loop current moves the floating plates at full power.
+     - serious
+     - The dead time follows gate delays in the LO buffer's non-overlap stage, and the
+       compensation takes up what stays code dependent.
+     - unit testbench rows nonoverlap_min and nonoverlap_max; array testbench at ss_cold
+   * - 15
+     - An EVM table from the transistors applied to a model with flat phase counts the
+       whole AM-PM as error: 8 degrees and a 0.3 dB amplitude error give -29.6 dB while
+       both rows pass.
+     - serious
+     - The model carries the per-code phase of a block run of the array testbench, and a
+       row of the project's own holds model against transistor phase to 2 degrees.
+     - not built yet: stands in the list of open items (model, EVM testbench)
+   * - 16
+     - With every bench in, about 24 whole-length runs at 13 minutes on 8 slots overrun the
+       45-minute CI budget.
+     - serious
+     - A run at ss_cold showed that a code window cannot be shortened (code 8 was still
+       1.6 degrees from its settled phase in its fifth cycle), so each window stays 8 LO
+       cycles and measures the last 3. The trim search runs whole as make trim, and CI
+       holds the recorded code against its two neighbours. The model-moving fault goes on
+       a short bench with the model.
+     - CI wall time recorded in the README at each landing
+   * - 17
+     - The model comparison from code 8 up had no code 8 or 9 in the sweep, so a 0.4 dB
+       model error at code 8 would pass.
+     - low
+     - The sweep is 2, 8, 12, 16, 20, 24, 28, 31, 35, 39, 43, 47, 51, 55, 59, 62.
+     - whole testbench; the model row is not built yet and stands in the list of open
+       items

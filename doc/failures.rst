@@ -81,3 +81,220 @@ A delay of about 120 ps at code 4 with every step between 5 and 8 ps could not b
 together with at most 300 ps at ss_cold, code 0: the step falls with the code as the added
 current grows, and a second starved stage adds 60 ps before any trim. One starved stage is
 used. Code 4 is 138 ps at tt and the steps run from 3.5 to 7.7 ps, all positive.
+
+Peaking LO gate too slow into the delay line
+--------------------------------------------
+
+The first LO gate ended in a NAND2 of 1 um devices and a 3/1.5 inverter. The delay line's
+starved inverter has 14 um of gate behind it, so the gate's output edges took 137 ps, and
+`signoff sim` of the lo_gate testbench at tt gave 115 ps of delay on the rising edge, 129
+ps on the falling one and a duty cycle 1.25 % above the input's.
+
+Fix: the output inverter is 11/5 and the NAND2 has a 6.25 um PMOS on in against 4 um
+NMOS, with a 1 um PMOS on the enable, which only holds the output while stopped. The same
+testbench gives 79 ps and a duty change of 0.03 % at tt, and at most 112 ps and 0.43 % at
+the other corners.
+
+Peaking LO gate cut its first pulse short at ss_cold
+----------------------------------------------------
+
+The first holding latch set and reset itself through three-input NOR gates (three 0.84 um
+PMOS in series) into a minimum NOR2 latch that also drove the wide NAND2 of the output.
+At ss_cold it took most of the low half period to settle, so where run rose early in a high
+half period the AND input was still rising with the next LO edge. The lo_gate testbench at
+ss_cold gave a first pulse 120 ps late and a narrowest pulse of 66.6 % of the half period.
+
+Fix: the holding latch is one node (held_b) with a weak keeper. A NOR2 of in and the
+sampled run drives a 1 um NMOS that sets it, and two 1.5 um PMOS in series (in and the
+sampled run) reset it. An inverter buffers it from the output NAND2. The lo_gate testbench
+at ss_cold gives a narrowest pulse of 99.2 %.
+
+LO pumped supply current into the stopped gate
+----------------------------------------------
+
+With in next to the output in the NAND2 stack of the output AND, a stopped gate drew 30
+to 40 nA averaged over whole LO periods at ss_cold, against 0.04 nA with in held still
+(scratch runs of one gate). Each rising LO edge charged the stack node from vdd through
+the in NMOS, and the falling edge pushed it down again through the gate capacitance.
+
+Fix: in is next to the rail, where the stack node is charged from ground. The same scratch
+run gives 4 to 8 nA, at a cost of about 10 ps of delay. Three periods after a stop the
+lo_gate testbench still reads 33 to 67 nA over the corners, because the stack nodes that
+were charged while running settle slowly. In a scratch run at ss_cold, made before the
+holding latch was changed, the current fell to 13 nA 25 periods after the stop.
+
+Peaking LO gate truncates a pulse when run rises 116 ps before a falling LO edge
+--------------------------------------------------------------------------------
+
+This failure is open. A scratch sweep at ss_cold of the run edge in steps of 0.3 ps, each
+gate loaded by a delay line, found a window in which the sampling latch is caught
+half set by the falling LO edge and resolves late. With the run edge 116.45, 116.15 and
+115.85 ps before the falling edge of in, the first output pulse was 95.3, 90.0 and 79.9 %
+of the half period, because the latch output reached the AND after the next rising LO
+edge. 0.3 ps on either side the pulse was whole, or the start moved to the next period.
+The window below 90 % is about 0.4 ps of the 1111 ps period at ss_cold, so the sixteen
+phases of the lo_gate testbench do not land in it.
+
+The cause is the time left to resolve: the sampling latch decides at the falling LO edge,
+and the holding latch and its buffer need most of the low half period at ss_cold, so
+little of it is left for the sampling latch to resolve in. A further latch stage ahead of the
+sampling latch, open while in is low, would give it a whole half period more and shrink
+the window by several orders, at the cost of one more LO period of latency on start and
+stop.
+
+AM-PM over the corners, array testbench
+---------------------------------------
+
+The array testbench (two LO paths, the main and the peaking array with static enables, the
+output network) reproduced the first sign-off run: 16.8 degrees at tt, 37.9 at ss_cold,
+31.6 at ss_hot and about 6 at ff_cold, 28.3 % at code 31 at tt. At tt the bottom plate of a
+main unit crossed half supply 40 ps later at code 2 than at code 31, while its switch gates
+crossed at the same instants at every code. At code 2 the plate started to move only when
+the PMOS gate had fallen to about 0.7 V and took 65 ps from 10 to 90 %. At code 31 it took
+30 ps, because the plates and the top node swing together. The attempts below were each run
+on that testbench at all four corners, on schematic arrays with the first-cut wire loads
+(50 fF a drive rail), codes 2, 18, 31 and 62, trim code 4 and no LO gate. The AM-PM is the
+peak to peak over those four codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 14 16
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - code 31, tt
+     - non-overlap
+   * - first cut (poly resistor L = 4 um)
+     - 16.8
+     - 37.9
+     - 31.6
+     - 6
+     - 28.3 %
+     - 18 ps at ff_cold
+   * - 1: poly resistor L = 1.5 um
+     - 12.1
+     - 30.1
+     - 23.0
+     - 6.5
+     - 28.1 %
+     - -1.6 ps at ff_cold
+   * - 2: switch-gate NAND2 gates and fixed inverters twice as wide
+     - 13.8
+     - 33.0
+     - 26.3
+     - 4.8
+     - 24.2 %
+     - not run
+   * - 3: break-before-make in each unit (NAND3 and AOI21 fed back from the opposite gate)
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - 98 ps at tt, 67 to 178 ps
+   * - 4: 8.6 fF MIM switched onto each drive rail by en, L = 1.5 um
+     - 27.0
+     - failed
+     - 36.2
+     - 18.6
+     - 24.7 %
+     - not run
+   * - 5: 2.4 fF switched MIM, L = 3 um
+     - 4.2
+     - 14.4
+     - 10.7
+     - 0.4
+     - 27.4 %
+     - 11.4 ps at ff_cold
+   * - 6: 3.4 fF switched MIM, L = 3 um
+     - 3.8
+     - 9.3
+     - 8.0
+     - 2.7
+     - 27.1 %
+     - 11.4 ps at ff_cold
+
+A shorter resistor cut the dead time and the AM-PM at every slow corner, but let both
+switches conduct at ff_cold. Wider gate drivers gave sharper gates but every idle unit's
+fixed inverters charge the wider NAND inputs too, so code 31 lost 4 points of efficiency
+for 3 degrees. The break-before-make unit added an inverter, a three-high stack and a
+two-high PMOS pull-up to each gate path, and the gates then moved 100 to 180 ps apart; it
+was not taken further.
+
+A MIM capacitor that each enabled unit switches onto its drive rails delays the rail edges
+by a fixed amount per code, which is the code-dependent term with the opposite sign. It is
+built of the same kinds of device as the charge term (a MOS driver charging MIM), so it
+follows that term over the corners: at 2.4 fF the main half was within 0.7 degree at tt,
+0.1 at ff_cold, 2.8 at ss_hot and 6.3 at ss_cold. At 8.6 fF it turned the sign over at
+every corner and stalled the slow corners' rail drivers. What remains after compensation
+is the peaking half, 3.5 to 8 degrees from code 31 to code 62 at the slow corners: there
+the main unit's plate crossed 22 ps earlier at code 62 than at code 31 at ss_cold, because
+the loop current doubles and moves the floating plates during the 50 to 60 ps dead time of
+the falling edge. The next step is therefore a dead time that follows the MOS rather than
+the poly resistor.
+
+LO buffer rails too weak for the extracted rail load
+----------------------------------------------------
+
+With the wire loads from the extraction of the drawn main array (about 300 fF a rail) and the
+compensation capacitors in every unit, each rail carries about 450 fF. The LO buffer had been
+sized for 200 fF on the PMOS drive and 120 fF on the NMOS drive. In `signoff sim` of the
+lo_buffer and unit testbenches (schematics, all four corners) the m-side NMOS drive never
+crossed half supply at ss_cold, the unit testbench found no threshold crossings at ss_cold
+and ss_hot, and the dead time between the rails on their rising edge was 136 ps at tt. The
+non-overlap at the switch gates was -3.0 ps at ff_cold on the rising output edge.
+
+Fix: each rail now has a four-inverter chain (1/2, 3/6, 8/16, 20/40), the same on both rails
+because both carry about the same load.
+
+Cross-coupled non-overlap loop too slow
+---------------------------------------
+
+The first replacement for the poly resistor was a NAND2 and a NOR2 on each side, cross-coupled
+through one inverter each from the other gate's output. The loop holds four gates, and at
+about 40 ps each into their loads it gave a non-overlap of 93 ps at tt and 182 ps at ss_cold
+on the falling output edge, with 3 ps at tt and -3 ps at ss_hot on the rising one (same
+benches, all four corners). The dead time needed at the rails is only a fraction of that
+loop.
+
+Fix: the late input of both gates is a delayed copy of the LO taken through two small
+inverters, so the dead time is the delay of that pair and can be set below one loop time.
+The NMOS drive chain starts with a weak 0.55/1.1 inverter, which shifts the NMOS drive later
+on both edges by about the extra delay of the unit's PMOS gate path. At the switch gates the
+non-overlap is now 19.8 to 23.1 ps at tt, 15.4 and 10.2 ps at ff_cold.
+
+Falling-edge non-overlap still long at ss_cold
+----------------------------------------------
+
+With the delayed-copy generator the falling output edge gets 70 to 74 ps of non-overlap at
+ss_cold and 52 to 53 ps at ss_hot, against 10.2 ps at ff_cold (same benches). The rail dead
+time on that edge follows the gate delay: 55 ps at ff_cold and 115 ps at ss_cold. The unit's
+gate paths and thresholds take a nearly fixed part of it before the switches see it (43 to
+45 ps at ff_cold and ss_cold, 60 ps at tt, 70 ps at ss_hot), so the non-overlap at the
+switches grows far more than the gate delay does. With that loss, a dead time that scales by
+2.1 from ff_cold to ss_cold cannot hold both 10 ps at ff_cold and 60 ps at ss_cold on this
+edge. The row nonoverlap_max stays open. A break-before-make from the opposite switch gate
+inside each unit would remove the fixed loss.
+
+Enable delay change with the compensation capacitors
+----------------------------------------------------
+
+Every enabled unit grounds a 2.9 fF MIM capacitor on each rail, so all enables high add about
+90 fF to a rail. With the 20/40 rail drivers the lo_buffer testbench gives an enable delay
+change of 11.8 ps at tt, 24.7 ps at ss_cold, 19.3 ps at ss_hot and 7.2 ps at ff_cold. Driving
+that charge within 2 ps would take a rail driver several times larger and would also cancel
+the compensation, which relies on this delay. The row enable_delay_change stays open until
+the compensation and the row are reconciled.
+
+LO buffer phase split still skewed at the slow corners
+------------------------------------------------------
+
+Most of the skew between a3 and b3 came from their rising edges being slower than their
+falling edges, since a3 rises while b3 falls and the reverse. Widening the last stage's PMOS
+to 10/4 (and the cross-coupled pair to 5/2) and the pass gate to 1.8/0.7 brought the skew to
+2.9 ps at tt and 2.4 ps at ff_cold, but it is still 7.7 ps at ss_cold and 6.2 ps at ss_hot
+(lo_buffer testbench), where the PMOS to NMOS strength ratio moves with temperature. The row
+antiphase_skew stays open.

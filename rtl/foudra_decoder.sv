@@ -5,7 +5,8 @@ module foudra_decoder (
     input  logic       rst_n,
     input  logic [5:0] acw,
     output logic [8:0] main_en,
-    output logic [8:0] peak_en
+    output logic [8:0] peak_en,
+    output logic       peak_run
 );
 
     logic [5:0] code;
@@ -37,14 +38,16 @@ module foudra_decoder (
         peak_next = array_enables(peak_code);
     end
 
-    // Register the enables
+    // Register the enables, and the run flag that gates the peaking LO path
     always_ff @(posedge bb_clk or negedge rst_n) begin
         if (!rst_n) begin
             main_en <= '0;
             peak_en <= '0;
+            peak_run <= 1'b0;
         end else begin
             main_en <= main_next;
             peak_en <= peak_next;
+            peak_run <= (code > 6'd31);
         end
     end
 

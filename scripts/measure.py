@@ -12,13 +12,19 @@ F_LO = 900e6
 CYCLES_PER_CODE = 8
 BB_CLK = F_LO / CYCLES_PER_CODE
 RESET_PERIODS = 2
-SETTLE_CYCLES = 4
-MEASURE_CYCLES = 4
-CODES = (2, 6, 10, 14, 18, 22, 26, 31, 35, 39, 43, 47, 51, 55, 59, 62)
+SETTLE_CYCLES = 5
+MEASURE_CYCLES = 3
+CODES = (2, 8, 12, 16, 20, 24, 28, 31, 35, 39, 43, 47, 51, 55, 59, 62)
 FULL_CODE = 62
 BACKOFF_CODE = 31
 LOAD_OHM = 50.0
 COLUMNS = ("time", "out", "idd", "lo")
+
+# Array testbench: static codes, each its own transient of ARRAY_CYCLES
+ARRAY_CODES = (3, 17, 31, 62)
+ARRAY_CYCLES = 9
+ARRAY_MEASURE_CYCLES = 4
+ARRAY_COLUMNS = ("time", "out", "idd", "lo", "plate", "pgate", "ngate", "top")
 
 # The simulator prints 9 significant digits, so the last time point can miss
 # the end of the last window by a rounding step. Accept that much.
@@ -230,6 +236,87 @@ def figures(amplitudes, phases, supply_powers, codes=CODES):
     return result
 
 
+def crossing(t, v, level, t0, t1, rising):
+    """Time of the first crossing of level by v in [t0, t1], v linear
+    between its points, rising or falling."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    inside = np.flatnonzero((t >= t0) & (t <= t1))
+    if inside.size < 2:
+        raise MeasureError(f"no data from {t0:.6g} s to {t1:.6g} s")
+    times = t[inside]
+    values = v[inside] - level
+    if rising:
+        found = np.flatnonzero((values[:-1] < 0) & (values[1:] >= 0))
+    else:
+        found = np.flatnonzero((values[:-1] > 0) & (values[1:] <= 0))
+    if found.size == 0:
+        edge = "rising" if rising else "falling"
+        raise MeasureError(f"no {edge} crossing of {level:.4g} V from {t0:.6g} s to {t1:.6g} s")
+    k = found[0]
+    return float(times[k] + (times[k + 1] - times[k]) * (0 - values[k]) / (values[k + 1] - values[k]))
+
+
+def measure_array(folder, vdd, codes=ARRAY_CODES):
+    """Figures of the array testbench: one wrdata file for each static code,
+    amplitude and phase over the last cycles, and the plate and gate timing
+    of main unit 30, side p, in the last cycle."""
+    period = 1 / F_LO
+    t1 = ARRAY_CYCLES * period
+    t0 = t1 - ARRAY_MEASURE_CYCLES * period
+    last = t1 - period
+    result = {}
+    amplitude, phase, supply, plate_rise, plate_fall, dead_rise, dead_fall = {}, {}, {}, {}, {}, {}, {}
+    for code in codes:
+        waves = read_waveforms(os.path.join(folder, f"array_c{code}.dat"), ARRAY_COLUMNS)
+        t = waves["time"]
+        out = fundamental(t, waves["out"], F_LO, t0, t1)
+        lo = fundamental(t, waves["lo"], F_LO, t0, t1)
+        if abs(lo) == 0:
+            raise MeasureError(f"no LO fundamental at code {code}")
+        amplitude[code] = abs(out)
+        phase[code] = math.degrees(np.angle(out) - np.angle(lo))
+        supply[code] = vdd * average(t, waves["idd"], t0, t1)
+
+        # Side p: the plate rises while the LO is low
+        half = vdd / 2
+        plate_rise[code] = crossing(t, waves["plate"], half, last, t1, True) - last
+        plate_fall[code] = crossing(t, waves["plate"], half, last, t1, False) - last
+
+        # Dead time at the gate midpoints, ahead of each plate edge
+        ngate_fall = crossing(t, waves["ngate"], half, last, t1, False)
+        pgate_fall = crossing(t, waves["pgate"], half, ngate_fall - period / 2, t1, False)
+        pgate_rise = crossing(t, waves["pgate"], half, last, t1, True)
+        ngate_rise = crossing(t, waves["ngate"], half, pgate_rise - period / 2, t1, True)
+        dead_rise[code] = pgate_fall - ngate_fall
+        dead_fall[code] = ngate_rise - pgate_rise
+
+    for code in codes:
+        result[f"array_amp_c{code:02d}_v"] = amplitude[code]
+        result[f"array_phase_c{code:02d}_deg"] = wrap_degrees(phase[code] - phase[codes[-1]])
+        result[f"array_pdc_c{code:02d}_mw"] = supply[code] * 1e3
+        result[f"plate_rise_c{code:02d}_ps"] = plate_rise[code] * 1e12
+        result[f"plate_fall_c{code:02d}_ps"] = plate_fall[code] * 1e12
+        result[f"dead_rise_c{code:02d}_ps"] = dead_rise[code] * 1e12
+        result[f"dead_fall_c{code:02d}_ps"] = dead_fall[code] * 1e12
+
+    # Spread over the main half, and over every code
+    main = [code for code in codes if code <= BACKOFF_CODE]
+    relative = {code: wrap_degrees(phase[code] - phase[codes[-1]]) for code in codes}
+    result["array_ampm_main_deg"] = max(relative[c] for c in main) - min(relative[c] for c in main)
+    result["array_ampm_pp_deg"] = max(relative.values()) - min(relative.values())
+    result["plate_spread_ps"] = 1e12 * max(
+        max(plate_rise[c] for c in main) - min(plate_rise[c] for c in main),
+        max(plate_fall[c] for c in main) - min(plate_fall[c] for c in main))
+    load = {code: amplitude[code] ** 2 / (2 * LOAD_OHM) for code in codes}
+    if BACKOFF_CODE in codes:
+        result["array_eff31_pct"] = 100 * load[BACKOFF_CODE] / supply[BACKOFF_CODE]
+    if FULL_CODE in codes:
+        result["array_eff62_pct"] = 100 * load[FULL_CODE] / supply[FULL_CODE]
+        result["array_pout62_dbm"] = 10 * math.log10(load[FULL_CODE] / 1e-3)
+    return result
+
+
 def format_value(value):
     if isinstance(value, int):
         return str(value)
@@ -260,13 +347,19 @@ def main(argv=None):
     whole = benches.add_parser("whole", help="figures of the whole-circuit code sweep")
     whole.add_argument("--vdd", help="supply voltage in V (default: $SIGNOFF_VDD)")
     whole.add_argument("file", help="wrdata file with time, out, idd and lo")
+    array = benches.add_parser("array", help="figures of the array testbench")
+    array.add_argument("--vdd", help="supply voltage in V (default: $SIGNOFF_VDD)")
+    array.add_argument("folder", help="folder with array_cNN.dat for each code")
     args = parser.parse_args(argv)
 
     try:
         vdd = _supply_voltage(args.vdd)
-        waves = read_waveforms(args.file)
-        amplitudes, phases, supply_powers = measure_codes(waves, vdd)
-        result = figures(amplitudes, phases, supply_powers)
+        if args.bench == "array":
+            result = measure_array(args.folder, vdd)
+        else:
+            waves = read_waveforms(args.file)
+            amplitudes, phases, supply_powers = measure_codes(waves, vdd)
+            result = figures(amplitudes, phases, supply_powers)
     except MeasureError as error:
         print(f"measure.py: error: {error}", file=sys.stderr)
         return 1

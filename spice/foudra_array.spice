@@ -39,25 +39,23 @@ xunit28 p_pdrv p_ndrv m_pdrv m_ndrv en[1] top_p top_m vdd vss foudra_unit
 xunit29 p_pdrv p_ndrv m_pdrv m_ndrv en[1] top_p top_m vdd vss foudra_unit
 xunit30 p_pdrv p_ndrv m_pdrv m_ndrv en[0] top_p top_m vdd vss foudra_unit
 
-* Wire load estimates, about 350 um of met1/met2 across the array for each rail
-cwire_p_pdrv p_pdrv vss 50f
-cwire_p_ndrv p_ndrv vss 50f
-cwire_m_pdrv m_pdrv vss 50f
-cwire_m_ndrv m_ndrv vss 50f
-
-* Wire load estimates, met4 top-plate straps
-cwire_top_p top_p vss 30f
-cwire_top_m top_m vss 30f
-
-* Wire load estimates, enable routes (four units a segment)
-cwire_en8 en[8] vss 20f
-cwire_en7 en[7] vss 20f
-cwire_en6 en[6] vss 20f
-cwire_en5 en[5] vss 20f
-cwire_en4 en[4] vss 20f
-cwire_en3 en[3] vss 20f
-cwire_en2 en[2] vss 20f
-cwire_en1 en[1] vss 10f
-cwire_en0 en[0] vss 10f
+* Wire load estimates, taken from the capacitance extraction of the drawn main array:
+* about 1.7 mm of met1/met2 for each drive rail, met4 top-plate straps, and an
+* enable bus that runs past every unit
+cwire_p_pdrv p_pdrv vss 345f
+cwire_p_ndrv p_ndrv vss 345f
+cwire_m_pdrv m_pdrv vss 335f
+cwire_m_ndrv m_ndrv vss 335f
+cwire_top_p top_p vss 345f
+cwire_top_m top_m vss 320f
+cwire_en8 en[8] vss 385f
+cwire_en7 en[7] vss 470f
+cwire_en6 en[6] vss 470f
+cwire_en5 en[5] vss 470f
+cwire_en4 en[4] vss 470f
+cwire_en3 en[3] vss 470f
+cwire_en2 en[2] vss 470f
+cwire_en1 en[1] vss 435f
+cwire_en0 en[0] vss 320f
 
 .ends foudra_array

@@ -24,12 +24,12 @@ CODES = measure.CODES
 # offset, and supply power in mW.
 SWEEP = [
     (2, 0.046, -177.5, 4.1),
-    (6, 0.116, 178.2, 5.3),
-    (10, 0.210, -179.4, 6.2),
-    (14, 0.282, 176.9, 7.0),
-    (18, 0.352, 179.4, 7.9),
-    (22, 0.444, -178.1, 8.4),
-    (26, 0.532, 177.8, 9.0),
+    (8, 0.156, 178.2, 5.3),
+    (12, 0.250, -179.4, 6.2),
+    (16, 0.322, 176.9, 7.0),
+    (20, 0.392, 179.4, 7.9),
+    (24, 0.484, -178.1, 8.4),
+    (28, 0.572, 177.8, 9.0),
     (31, 0.620, 179.0, 9.61),
     (35, 0.682, -179.9, 12.5),
     (39, 0.788, 178.5, 15.2),
@@ -46,7 +46,7 @@ SWEEP = [
 # 0.62 V peak is 3.844 mW, 40% of 9.61 mW.
 # Code 43 is 2.5 LSB low, the largest deviation, and its step from 39 is
 # 1.1 LSB, under the 2 LSB half step. Phases against code 62 run from
-# -2.1 (code 14) to +3.5 degrees (code 2).
+# -2.1 (code 16) to +3.5 degrees (code 2).
 SWEEP_FIGURES = {
     "pout62_dbm": 11.868434,
     "eff62_pct": 50.0,
@@ -152,13 +152,13 @@ def whole_file(tmp_path_factory):
 def test_windows_follow_the_timeline():
     result = measure.windows()
     assert [code for code, _, _ in result] == list(CODES)
-    assert result[0][1] == pytest.approx(20 * PERIOD, rel=1e-12)
+    assert result[0][1] == pytest.approx(21 * PERIOD, rel=1e-12)
     assert result[0][2] == pytest.approx(24 * PERIOD, rel=1e-12)
-    assert result[-1][1] == pytest.approx(140 * PERIOD, rel=1e-12)
+    assert result[-1][1] == pytest.approx(141 * PERIOD, rel=1e-12)
     assert result[-1][2] == pytest.approx(160e-9, rel=1e-12)
     for index, (_, t0, t1) in enumerate(result):
-        assert t0 == pytest.approx((16 + 8 * index + 4) * PERIOD, rel=1e-12)
-        assert t1 - t0 == pytest.approx(4 * PERIOD, rel=1e-9)
+        assert t0 == pytest.approx((16 + 8 * index + 5) * PERIOD, rel=1e-12)
+        assert t1 - t0 == pytest.approx(3 * PERIOD, rel=1e-9)
 
 
 def test_wrap_degrees():
@@ -304,16 +304,16 @@ def test_ampm_takes_max_minus_min(phases, expected):
 
 @pytest.mark.parametrize("deviations, expected", [
     ([0] * 16, 15),
-    ([0, -2.5] + [0] * 14, 14),
+    ([0, -3.5] + [0] * 14, 14),
     ([0] * 8 + [-2.5] + [0] * 7, 14),
     ([0] * 14 + [2.0, 0], 14),
     ([0] * 8 + [-5.0] + [0] * 7, 14),
-    ([0, -2.5] + [0] * 6 + [-2.5] + [0] * 7, 13),
-    ([0, -2.0] + [0] * 14, 15),
+    ([0, -3.5] + [0] * 6 + [-2.5] + [0] * 7, 13),
+    ([0, -3.0] + [0] * 14, 15),
     ([0] * 14 + [1.5, 0], 15),
 ])
 def test_rising_steps_count_half_steps(deviations, expected):
-    # An exact half step (2 LSB, or 1.5 LSB from 59 to 62) still counts
+    # An exact half step (3 LSB from 2 to 8, or 1.5 LSB from 59 to 62) still counts
     result = sweep_figures(amplitudes=line_sweep(deviations))
     assert result["rising_steps"] == expected
 
@@ -322,9 +322,9 @@ def test_phases_across_180_degrees():
     phases = [179.5, -179.0, 177.0, -178.5, 178.0, 179.9, -179.9, 179.0,
               178.5, -179.5, 178.8, 179.2, -179.2, 178.1, 179.6, 179.0]
     result = sweep_figures(phases=phases)
-    # Against code 62 these run from -2.0 (code 10) to +2.5 (code 14)
+    # Against code 62 these run from -2.0 (code 12) to +2.5 (code 16)
     assert result["ampm_pp_deg"] == pytest.approx(4.5, abs=1e-9)
-    assert result["phase_c06_deg"] == pytest.approx(-179.0, abs=1e-9)
+    assert result["phase_c08_deg"] == pytest.approx(-179.0, abs=1e-9)
     assert result["phase_c02_deg"] == pytest.approx(179.5, abs=1e-9)
 
     # Shift the same spread so the reference sits just past 180
@@ -416,3 +416,103 @@ def test_unknown_bench_fails(whole_file):
     run = run_cli("network", str(whole_file), vdd="1.8")
     assert run.returncode != 0
     assert len(run.stderr.strip().splitlines()) == 1, run.stderr
+
+
+# Array testbench
+
+def trapezoid(t, rise_mid, fall_mid, edge=20e-12, vdd=VDD):
+    # High from rise_mid to fall_mid of every period, with straight edges
+    position = t % PERIOD
+    up = (position - rise_mid) / edge + 0.5
+    down = (fall_mid - position) / edge + 0.5
+    return vdd * np.clip(np.minimum(up, down), 0, 1)
+
+
+ARRAY_TIMING = {
+    # code: phase (deg), amplitude (V), plate rise and fall (ps)
+    3: (0.0, 0.095, 285, 806),
+    17: (5.0, 0.530, 270, 790),
+    31: (12.0, 0.990, 245, 776),
+    62: (17.0, 1.900, 245, 756),
+}
+
+
+def write_array(folder, timing=ARRAY_TIMING, vdd=VDD, skip=None):
+    rng = np.random.default_rng(13)
+    omega = 2 * math.pi * F
+    t = jittered_grid(0, measure.ARRAY_CYCLES * PERIOD, 9000, rng)
+    for code, (phase_deg, amplitude, rise_ps, fall_ps) in timing.items():
+        if code == skip:
+            continue
+        angle = omega * t + LO_PHASE + math.radians(phase_deg)
+        out = amplitude * (np.cos(angle) + 0.1 * np.cos(3 * angle))
+        supply_mw = 10 + 40 * amplitude
+        idd = supply_mw * 1e-3 / vdd * (1 + 0.3 * np.sin(2 * omega * t))
+        start = np.floor(t / PERIOD) * PERIOD
+        lo = vdd * np.clip(np.minimum(t - start, start + 2 * LO_EDGE + LO_WIDTH - t) / LO_EDGE, 0, 1)
+        plate = trapezoid(t, rise_ps * 1e-12, fall_ps * 1e-12, vdd=vdd)
+        pgate = vdd - trapezoid(t, 225e-12, 706e-12, vdd=vdd)
+        ngate = vdd - trapezoid(t, 165e-12, 746e-12, vdd=vdd)
+        top = 0.5 * plate
+        write_wrdata(folder / f"array_c{code}.dat", [t, out, idd, lo, plate, pgate, ngate, top],
+                     names=measure.ARRAY_COLUMNS)
+
+
+def test_crossing_of_a_ramp():
+    t = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    v = np.array([0.0, 1.0, 1.0, 0.0])
+    assert measure.crossing(t, v, 0.25, 0, 3e-9, True) == pytest.approx(0.25e-9)
+    assert measure.crossing(t, v, 0.25, 0, 3e-9, False) == pytest.approx(2.75e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(t, v, 1.5, 0, 3e-9, True)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing(t, v, 0.25, 0.5e-9, 2.5e-9, False)
+
+
+def test_array_figures(tmp_path):
+    write_array(tmp_path)
+    result = measure.measure_array(str(tmp_path), VDD)
+
+    # Phases against code 62: -17, -12, -5 and 0 degrees
+    assert result["array_phase_c03_deg"] == pytest.approx(-17.0, abs=0.05)
+    assert result["array_phase_c31_deg"] == pytest.approx(-5.0, abs=0.05)
+    assert result["array_ampm_main_deg"] == pytest.approx(12.0, abs=0.05)
+    assert result["array_ampm_pp_deg"] == pytest.approx(17.0, abs=0.05)
+    assert result["array_amp_c31_v"] == pytest.approx(0.990, rel=1e-3)
+
+    # Plate and gate timing of the last cycle
+    assert result["plate_rise_c03_ps"] == pytest.approx(285, abs=0.5)
+    assert result["plate_fall_c17_ps"] == pytest.approx(790, abs=0.5)
+    assert result["dead_rise_c31_ps"] == pytest.approx(60, abs=0.5)
+    assert result["dead_fall_c31_ps"] == pytest.approx(40, abs=0.5)
+    assert result["plate_spread_ps"] == pytest.approx(40, abs=0.5)
+
+    # 0.99 V peak is 9.80 mW in 50 ohm, from 10 + 39.6 mW
+    assert result["array_eff31_pct"] == pytest.approx(100 * 0.99**2 / 100 / 49.6e-3, rel=1e-3)
+    assert result["array_pdc_c62_mw"] == pytest.approx(86.0, rel=1e-3)
+
+
+def test_array_spread_takes_the_worse_edge(tmp_path):
+    # Swap which edge spreads more, so the worst is picked in both orders
+    timing = {code: (phase, amplitude, 1045 - fall, 1045 - rise)
+              for code, (phase, amplitude, rise, fall) in ARRAY_TIMING.items()}
+    write_array(tmp_path, timing)
+    result = measure.measure_array(str(tmp_path), VDD)
+    assert result["plate_spread_ps"] == pytest.approx(40, abs=0.5)
+    assert result["plate_rise_c03_ps"] == pytest.approx(239, abs=0.5)
+
+
+def test_array_refuses_missing_and_garbled_files(tmp_path):
+    write_array(tmp_path, skip=17)
+    with pytest.raises(measure.MeasureError):
+        measure.measure_array(str(tmp_path), VDD)
+    write_array(tmp_path)
+    path = tmp_path / "array_c31.dat"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.measure_array(str(tmp_path), VDD)
+    result = run_cli("array", str(tmp_path), vdd="1.8")
+    assert result.returncode == 1
+    assert "measure.py: error" in result.stderr

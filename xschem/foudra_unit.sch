@@ -508,3 +508,103 @@ T {76 fF: 31 units make 2.4 pF a side, which with
 the other array's side tunes out the 26 nH primary.
 A small unit keeps the switch RC short, which
 sets the AM-PM at low codes} 2440 125 0 0 0.25 0.25 {}
+T {code compensation: each enabled unit hangs a small MIM
+on each drive rail of its side, so the rail edges slow
+by about one picosecond a code and cancel the earlier
+plate edges of the higher codes} 900 330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 450 0 0 {name=C3 model=cap_mim_m3_1 W=1.15 L=1.15 MF=1 spiceprefix=X}
+N 1000 420 1000 400 {lab=p_pdrv}
+C {devices/lab_pin.sym} 1000 400 1 1 {name=l501 sig_type=std_logic lab=p_pdrv}
+N 1000 480 1000 500 {lab=p_cp}
+C {devices/lab_pin.sym} 1000 500 3 1 {name=l502 sig_type=std_logic lab=p_cp}
+T {2.9 fF: sized on the array testbench
+for a flat main half at every corner} 1040 425 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 570 0 0 {name=M29
+L=0.15
+W=0.84
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 920 540 920 520 {lab=p_cp}
+C {devices/lab_pin.sym} 920 520 1 1 {name=l503 sig_type=std_logic lab=p_cp}
+N 920 600 920 620 {lab=vss}
+C {devices/lab_pin.sym} 920 620 3 1 {name=l504 sig_type=std_logic lab=vss}
+N 880 570 860 570 {lab=en}
+C {devices/lab_pin.sym} 860 570 0 0 {name=l505 sig_type=std_logic lab=en}
+N 920 570 940 570 {lab=vss}
+C {devices/lab_pin.sym} 940 570 0 1 {name=l506 sig_type=std_logic lab=vss}
+T {switch: grounds the MIM while en is high, leaves it
+floating and unloading the rail while en is low} 950 545 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 700 0 0 {name=C4 model=cap_mim_m3_1 W=1.15 L=1.15 MF=1 spiceprefix=X}
+N 1000 670 1000 650 {lab=p_ndrv}
+C {devices/lab_pin.sym} 1000 650 1 1 {name=l507 sig_type=std_logic lab=p_ndrv}
+N 1000 730 1000 750 {lab=p_cn}
+C {devices/lab_pin.sym} 1000 750 3 1 {name=l508 sig_type=std_logic lab=p_cn}
+C {sky130_fd_pr/nfet_01v8.sym} 900 820 0 0 {name=M30
+L=0.15
+W=0.84
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 920 790 920 770 {lab=p_cn}
+C {devices/lab_pin.sym} 920 770 1 1 {name=l509 sig_type=std_logic lab=p_cn}
+N 920 850 920 870 {lab=vss}
+C {devices/lab_pin.sym} 920 870 3 1 {name=l510 sig_type=std_logic lab=vss}
+N 880 820 860 820 {lab=en}
+C {devices/lab_pin.sym} 860 820 0 0 {name=l511 sig_type=std_logic lab=en}
+N 920 820 940 820 {lab=vss}
+C {devices/lab_pin.sym} 940 820 0 1 {name=l512 sig_type=std_logic lab=vss}
+T {code compensation: each enabled unit hangs a small MIM
+on each drive rail of its side, so the rail edges slow
+by about one picosecond a code and cancel the earlier
+plate edges of the higher codes} 2300 330 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 450 0 0 {name=C5 model=cap_mim_m3_1 W=1.15 L=1.15 MF=1 spiceprefix=X}
+N 2400 420 2400 400 {lab=m_pdrv}
+C {devices/lab_pin.sym} 2400 400 1 1 {name=l513 sig_type=std_logic lab=m_pdrv}
+N 2400 480 2400 500 {lab=m_cp}
+C {devices/lab_pin.sym} 2400 500 3 1 {name=l514 sig_type=std_logic lab=m_cp}
+T {2.9 fF: sized on the array testbench
+for a flat main half at every corner} 2440 425 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 570 0 0 {name=M31
+L=0.15
+W=0.84
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 2320 540 2320 520 {lab=m_cp}
+C {devices/lab_pin.sym} 2320 520 1 1 {name=l515 sig_type=std_logic lab=m_cp}
+N 2320 600 2320 620 {lab=vss}
+C {devices/lab_pin.sym} 2320 620 3 1 {name=l516 sig_type=std_logic lab=vss}
+N 2280 570 2260 570 {lab=en}
+C {devices/lab_pin.sym} 2260 570 0 0 {name=l517 sig_type=std_logic lab=en}
+N 2320 570 2340 570 {lab=vss}
+C {devices/lab_pin.sym} 2340 570 0 1 {name=l518 sig_type=std_logic lab=vss}
+T {switch: grounds the MIM while en is high, leaves it
+floating and unloading the rail while en is low} 2350 545 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 700 0 0 {name=C6 model=cap_mim_m3_1 W=1.15 L=1.15 MF=1 spiceprefix=X}
+N 2400 670 2400 650 {lab=m_ndrv}
+C {devices/lab_pin.sym} 2400 650 1 1 {name=l519 sig_type=std_logic lab=m_ndrv}
+N 2400 730 2400 750 {lab=m_cn}
+C {devices/lab_pin.sym} 2400 750 3 1 {name=l520 sig_type=std_logic lab=m_cn}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 820 0 0 {name=M32
+L=0.15
+W=0.84
+nf=1
+mult=1
+model=nfet_01v8
+spiceprefix=X
+}
+N 2320 790 2320 770 {lab=m_cn}
+C {devices/lab_pin.sym} 2320 770 1 1 {name=l521 sig_type=std_logic lab=m_cn}
+N 2320 850 2320 870 {lab=vss}
+C {devices/lab_pin.sym} 2320 870 3 1 {name=l522 sig_type=std_logic lab=vss}
+N 2280 820 2260 820 {lab=en}
+C {devices/lab_pin.sym} 2260 820 0 0 {name=l523 sig_type=std_logic lab=en}
+N 2320 820 2340 820 {lab=vss}
+C {devices/lab_pin.sym} 2340 820 0 1 {name=l524 sig_type=std_logic lab=vss}
