@@ -28,10 +28,12 @@ check: test signoff
 test:
 	python3 -m pytest -v tests
 
-# Every configuration in signoff/: the drawn main array first, then the whole macro
+# Every configuration in signoff/: the drawn main array first, then the whole macro.
+# A whole-circuit run with the extracted main array holds about 2.7 GB, so six run at
+# once to stay inside the machine's memory.
 signoff: all
 	signoff run signoff/foudra_main_array.toml
-	signoff run signoff/foudra.toml
+	signoff run -j 6 signoff/foudra.toml
 
 # The nominal circuit alone: one run of about 2 GB
 whole: all
@@ -86,6 +88,7 @@ trim: all
 
 CROSSED_CONFIG := crossed/foudra_crossed.toml
 CROSSED_OUT := build/crossed
+CROSSED_JOBS ?= 2
 CROSSED_LIST = python3 -c 'import sys, tomllib; print(" ".join(item["name"] for item in tomllib.load(open(sys.argv[1], "rb"))[sys.argv[2]]))' $(CROSSED_CONFIG)
 
 .PHONY: crossed
@@ -94,7 +97,7 @@ crossed: all
 	status=0; \
 	for corner in $$($(CROSSED_LIST) corner); do \
 	    echo "crossing $$corner"; \
-	    signoff sim $(CROSSED_CONFIG) $$($(CROSSED_LIST) bench) --corner $$corner --samples 0 -j 2 \
+	    signoff sim $(CROSSED_CONFIG) $$($(CROSSED_LIST) bench) --corner $$corner --samples 0 -j $(CROSSED_JOBS) \
 	        --out $(CROSSED_OUT)/$$corner > $(CROSSED_OUT)/$$corner.log 2>&1 || status=1; \
 	    cat $(CROSSED_OUT)/$$corner.log; \
 	done; \

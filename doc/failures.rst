@@ -239,13 +239,14 @@ the poly resistor.
 LO buffer rails too weak for the extracted rail load
 ----------------------------------------------------
 
-With the wire loads from the extraction of the drawn main array (about 300 fF a rail) and the
-compensation capacitors in every unit, each rail carries about 450 fF. The LO buffer had been
-sized for 200 fF on the PMOS drive and 120 fF on the NMOS drive. In `signoff sim` of the
-lo_buffer and unit testbenches (schematics, all four corners) the m-side NMOS drive never
-crossed half supply at ss_cold, the unit testbench found no threshold crossings at ss_cold
-and ss_hot, and the dead time between the rails on their rising edge was 136 ps at tt. The
-non-overlap at the switch gates was -3.0 ps at ff_cold on the rising output edge.
+With the wire loads from the extraction of the drawn main array (about 300 fF a rail when
+this was seen, 335 to 345 fF now) and the compensation capacitors in every unit, each rail
+carries about 500 fF. The LO buffer had been sized for 200 fF on the PMOS drive and 120 fF
+on the NMOS drive. In `signoff sim` of the lo_buffer and unit testbenches (schematics, all
+four corners) the m-side NMOS drive never crossed half supply at ss_cold, the unit testbench
+found no threshold crossings at ss_cold and ss_hot, and the dead time between the rails on
+their rising edge was 136 ps at tt. The non-overlap at the switch gates was -3.0 ps at
+ff_cold on the rising output edge.
 
 Fix: each rail now has a four-inverter chain (1/2, 3/6, 8/16, 20/40), the same on both rails
 because both carry about the same load.
@@ -253,27 +254,27 @@ because both carry about the same load.
 Cross-coupled non-overlap loop too slow
 ---------------------------------------
 
-The first replacement for the poly resistor was a NAND2 and a NOR2 on each side, cross-coupled
-through one inverter each from the other gate's output. The loop holds four gates, and at
-about 40 ps each into their loads it gave a non-overlap of 93 ps at tt and 182 ps at ss_cold
-on the falling output edge, with 3 ps at tt and -3 ps at ss_hot on the rising one (same
-benches, all four corners). The dead time needed at the rails is only a fraction of that
-loop.
+The first replacement for the poly resistor was a NAND2 and a NOR2 on each side,
+cross-coupled through one inverter each from the other gate's output. The loop holds four
+gates, and it gave a non-overlap of 93 ps at tt and 182 ps at ss_cold on the falling output
+edge, with 3 ps at tt and -3 ps at ss_hot on the rising one (same benches, all four
+corners). The dead time needed at the rails is only a fraction of that loop.
 
 Fix: the late input of both gates is a delayed copy of the LO taken through two small
 inverters, so the dead time is the delay of that pair and can be set below one loop time.
-The NMOS drive chain starts with a weak 0.55/1.1 inverter, which shifts the NMOS drive later
-on both edges by about the extra delay of the unit's PMOS gate path. At the switch gates the
-non-overlap is now 19.8 to 23.1 ps at tt, 15.4 and 10.2 ps at ff_cold.
+The NMOS drive chain starts with a weak 0.52/1.05 inverter, which shifts the NMOS drive
+later on both edges by about the extra delay of the unit's PMOS gate path. At the switch
+gates the non-overlap is now 16.3 to 25.3 ps at tt, and at ff_cold 11.6 ps on the rising
+output edge and 12.6 ps on the falling one.
 
 Falling-edge non-overlap still long at ss_cold
 ----------------------------------------------
 
-With the delayed-copy generator the falling output edge gets 70 to 74 ps of non-overlap at
-ss_cold and 52 to 53 ps at ss_hot, against 10.2 ps at ff_cold (same benches). The rail dead
-time on that edge follows the gate delay: 55 ps at ff_cold and 115 ps at ss_cold. The unit's
-gate paths and thresholds take a nearly fixed part of it before the switches see it (43 to
-45 ps at ff_cold and ss_cold, 60 ps at tt, 70 ps at ss_hot), so the non-overlap at the
+With the delayed-copy generator the falling output edge gets 74 to 79 ps of non-overlap at
+ss_cold and 58 to 59 ps at ss_hot, against 12.6 ps at ff_cold (same benches). The rail dead
+time on that edge follows the gate delay: 58 ps at ff_cold and 120 ps at ss_cold. The unit's
+gate paths and thresholds take a nearly fixed part of it before the switches see it (41 to
+46 ps at ff_cold and ss_cold, 61 ps at tt, 70 ps at ss_hot), so the non-overlap at the
 switches grows far more than the gate delay does. With that loss, a dead time that scales by
 2.1 from ff_cold to ss_cold cannot hold both 10 ps at ff_cold and 60 ps at ss_cold on this
 edge. The row nonoverlap_max stays open. A break-before-make from the opposite switch gate
@@ -282,12 +283,12 @@ inside each unit would remove the fixed loss.
 Enable delay change with the compensation capacitors
 ----------------------------------------------------
 
-Every enabled unit grounds a 2.9 fF MIM capacitor on each rail, so all enables high add about
-90 fF to a rail. With the 20/40 rail drivers the lo_buffer testbench gives an enable delay
-change of 11.8 ps at tt, 24.7 ps at ss_cold, 19.3 ps at ss_hot and 7.2 ps at ff_cold. Driving
-that charge within 2 ps would take a rail driver several times larger and would also cancel
-the compensation, which relies on this delay. The row enable_delay_change stays open until
-the compensation and the row are reconciled.
+Every enabled unit grounds a 2.9 fF MIM capacitor on each rail, so all enables high add
+about 90 fF to a rail. With the 20/40 rail drivers the lo_buffer testbench gives an enable
+delay change of 11.9 ps at tt, 24.8 ps at ss_cold, 19.4 ps at ss_hot and 7.2 ps at ff_cold.
+Driving that charge within 2 ps would take a rail driver several times larger and would also
+cancel the compensation, which relies on this delay. The row enable_delay_change stays open
+until the compensation and the row are reconciled.
 
 LO buffer phase split still skewed at the slow corners
 ------------------------------------------------------
@@ -296,5 +297,73 @@ Most of the skew between a3 and b3 came from their rising edges being slower tha
 falling edges, since a3 rises while b3 falls and the reverse. Widening the last stage's PMOS
 to 10/4 (and the cross-coupled pair to 5/2) and the pass gate to 1.8/0.7 brought the skew to
 2.9 ps at tt and 2.4 ps at ff_cold, but it is still 7.7 ps at ss_cold and 6.2 ps at ss_hot
-(lo_buffer testbench), where the PMOS to NMOS strength ratio moves with temperature. The row
-antiphase_skew stays open.
+(lo_buffer testbench), probably because the PMOS to NMOS strength ratio moves with
+temperature. The row antiphase_skew stays open.
+
+Drawn main array loads the drive rails six times the estimate
+-------------------------------------------------------------
+
+The capacitance extraction of the drawn main array gave 335 to 345 fF on each drive rail
+(about 1.7 mm of met2 from unit to unit), 110 to 120 fF from each top plate to ground, and
+390 to 470 fF on each enable bus, against the first cut's estimates of 50, 30 and 20 fF.
+The first-cut LO buffer could not swing such a rail at ss_cold, and the decoder's registers
+took more than two LO cycles to swing an enable bus. The estimates in ``foudra_array`` (the
+peaking array, still a schematic) now follow the extraction, the LO buffer drives each rail
+through a four-stage chain, and kit buffers (sky130_fd_sc_hd__buf_8) drive the enable buses.
+
+In the first array testbench runs with the extracted main array, the NMOS gate of a unit
+took 250 ps to fall at tt and fell after the PMOS gate, so both switches conducted: the
+weak NAND2 behind it (1.5/1 um) drove the gate through the unit's own met2 tracks, which
+the schematic does not carry. Its NAND2 is now 2.2/1.8 um, with a fixed inverter of
+1.1/0.55 um ahead of it.
+
+Compensation and efficiency against the real loads
+--------------------------------------------------
+
+With the real rail loads and the four-stage LO buffer, the array testbench (schematic
+arrays with the extracted loads, codes 3, 17, 31 and 62, trim code 5) gave the following.
+The AM-PM column is the peak to peak over the four codes, and efficiency and output power
+come from the same runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 17 17
+
+   * - Attempt
+     - AM-PM tt, ss_cold, ss_hot, ff_cold (deg)
+     - code 31 efficiency, ss_hot
+     - code 62 efficiency, ss_hot
+     - output power, ss_cold
+   * - 7: 6.6 fF compensation, NAND2 for the NMOS gate 3/2.5 um
+     - 5.7, 11.8, 13.1, 1.3
+     - 19.9 %
+     - 27.4 %
+     - 12.8 dBm
+   * - 8: 4.8 fF compensation, NAND2 3/2.5 um
+     - 8.4, 16.9, 17.2, 2.4
+     - 20.6 %
+     - 28.3 %
+     - 13.1 dBm
+   * - 9: 2.9 fF compensation, NAND2 2.2/1.8 um (kept)
+     - 11.8, 23.8, 22.9, 4.4
+     - 21.9 %
+     - 29.8 %
+     - 13.3 dBm
+   * - 10: 4.2 fF compensation, NAND2 2.2/1.8 um
+     - 9.5, 19.1, 19.1, 3.1
+     - 21.3 %
+     - 29.1 %
+     - 13.1 dBm
+
+The larger compensations flatten the main half within 1 to 7 degrees, but each step of
+compensation, gate drive or LO buffer strength costs efficiency at the slow corners, where
+the first cut had 26.2 % at code 31 and 38.5 % at code 62 on the first-cut wire estimates.
+Most of the loss is the drive rails: four rails of about 0.5 pF each at 900 MHz take about
+6 mW an LO buffer at tt. In attempt 9 the peaking half (code 31 to 62) rises by 4.8 degrees
+at tt, 6.9 at ss_cold, 7.7 at ss_hot and 1.3 at ff_cold. Part of it is a skew between the
+two LO paths, which the trim search at tt can take up, and the rest grows with the switch
+resistance at the slow corners. Attempt 9
+is kept because it is the one that holds the efficiency rows nearest their limits. The
+rows ampm, array_ampm_main and array_ampm stay open with these figures. Closing them needs
+lighter drive rails (a floorplan that feeds each row of units from a trunk, or rails on
+a higher metal), which is the next layout change.

@@ -4,20 +4,20 @@
 # name kind W L nf place strips gate
 set unit_devices {
     M1  pfet 1.2  0.15 1 pmos {vdd pa}              pdrv
-    M3  pfet 0.84 0.15 1 pmos {vdd na}              ndrv
+    M3  pfet 1.1  0.15 1 pmos {vdd na}              ndrv
     M5  pfet 5    0.15 1 pmos {vdd pg}              pa
     M6  pfet 5    0.15 1 pmos {pg vdd}              en
-    M9  pfet 1.5  0.15 1 pmos {vdd ng}              na
-    M10 pfet 1.5  0.15 1 pmos {ng vdd}              en
+    M9  pfet 2.2  0.15 1 pmos {vdd ng}              na
+    M10 pfet 2.2  0.15 1 pmos {ng vdd}              en
     M13 pfet 16   0.15 4 pmos {vdd bot vdd bot vdd} pg
     M29 nfet 0.84 0.15 1 nmos {vss cp}              en
     M30 nfet 0.84 0.15 1 nmos {vss cn}              en
     M2  nfet 0.6  0.15 1 nmos {vss pa}              pdrv
-    M4  nfet 0.42 0.15 1 nmos {vss na}              ndrv
+    M4  nfet 0.55 0.15 1 nmos {vss na}              ndrv
     M7  nfet 3    0.15 1 nmos {px pg}               pa
     M8  nfet 3    0.15 1 nmos {vss px}              en
-    M11 nfet 1    0.15 1 nmos {nx ng}               na
-    M12 nfet 1    0.15 1 nmos {vss nx}              en
+    M11 nfet 1.8  0.15 1 nmos {nx ng}               na
+    M12 nfet 1.8  0.15 1 nmos {vss nx}              en
     M14 nfet 5.3  0.15 2 nmos {vss bot vss}         ng
 }
 
@@ -54,6 +54,11 @@ set pitch 0.6
 # Spread the drive rails, because coupling between neighbours at minimum pitch
 # over the 2 mm of each rail would load them with several hundred fF
 set drive_pitch 2.0
+
+# Space the two sides' rail pairs further apart: m_pdrv and p_ndrv switch in antiphase,
+# and at the drive pitch their coupling slowed the NMOS rails enough to erase the dead
+# time of the rising output edge
+set side_gap 3.0
 set track_width 0.3
 set rail_width 0.6
 
@@ -158,7 +163,7 @@ proc strip_xs {nf} {
 
 # Unit cell
 proc draw_unit {} {
-    global unit_devices mim_size compensation_size compensation_pitch crossings drive_rails top_tracks bottom_tracks pitch drive_pitch track_width rail_width
+    global unit_devices mim_size compensation_size compensation_pitch crossings drive_rails top_tracks bottom_tracks pitch drive_pitch side_gap track_width rail_width
     global device_cells unit_width unit_height en_bus_y rail_y mim_place en_spine_x
 
     # Generate device cells and sort them into groups
@@ -205,6 +210,7 @@ proc draw_unit {} {
     set y [expr {$top_y(en) - $pitch}]
     foreach net [lreverse $drive_rails] {
         set y [expr {$y + $drive_pitch}]
+        if {$net eq "p_ndrv"} { set y [expr {$y + $side_gap}] }
         set rail_y($net) $y
         set top_y($net) $y
     }

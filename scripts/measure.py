@@ -283,10 +283,11 @@ def measure_array(folder, vdd, codes=ARRAY_CODES):
         plate_rise[code] = crossing(t, waves["plate"], half, last, t1, True) - last
         plate_fall[code] = crossing(t, waves["plate"], half, last, t1, False) - last
 
-        # Dead time at the gate midpoints, ahead of each plate edge
-        ngate_fall = crossing(t, waves["ngate"], half, last, t1, False)
+        # Dead time at the gate midpoints, ahead of each plate edge. The first edge of
+        # each pair is taken a cycle early, so that its partner lies inside the data.
+        ngate_fall = crossing(t, waves["ngate"], half, last - period, last, False)
         pgate_fall = crossing(t, waves["pgate"], half, ngate_fall - period / 2, t1, False)
-        pgate_rise = crossing(t, waves["pgate"], half, last, t1, True)
+        pgate_rise = crossing(t, waves["pgate"], half, last - period, last, True)
         ngate_rise = crossing(t, waves["ngate"], half, pgate_rise - period / 2, t1, True)
         dead_rise[code] = pgate_fall - ngate_fall
         dead_fall[code] = ngate_rise - pgate_rise

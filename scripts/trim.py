@@ -55,9 +55,9 @@ def schedule(trims):
     """(acw, trim) of each code window: lead-in pairs at the first trim code,
     a pair at codes 31 and 35 for each trim code, then the sweep at the mid
     trim code."""
-    # The output takes a few code periods after reset to settle to 0.02 deg,
-    # and a pair measured in them steps up to 0.18 deg away from the same
-    # pair measured later, so the first pairs are run and not measured.
+    # Run the lead-in pairs without measuring them. A pair measured right
+    # after reset stepped up to 0.18 deg away from the same pair measured
+    # later in a longer search.
     plan = [(code, trims[0]) for _ in range(LEAD_IN_PAIRS) for code in SEARCH_CODES]
     plan += [(code, trim) for trim in trims for code in SEARCH_CODES]
     plan += [(code, MID_TRIM) for code in SWEEP_CODES]

@@ -40,14 +40,15 @@ xunit29 p_pdrv p_ndrv m_pdrv m_ndrv en[1] top_p top_m vdd vss foudra_unit
 xunit30 p_pdrv p_ndrv m_pdrv m_ndrv en[0] top_p top_m vdd vss foudra_unit
 
 * Wire load estimates, taken from the capacitance extraction of the drawn main array:
-* about 1.7 mm of met1/met2 for each drive rail, met4 top-plate straps, and an
-* enable bus that runs past every unit
+* about 1.7 mm of met1/met2 for each drive rail, an enable bus that runs past every
+* unit, and the met4 top-plate straps. Only the straps' capacitance to ground is kept,
+* because their coupling to the bottom plates lies across the unit capacitors.
 cwire_p_pdrv p_pdrv vss 345f
 cwire_p_ndrv p_ndrv vss 345f
 cwire_m_pdrv m_pdrv vss 335f
 cwire_m_ndrv m_ndrv vss 335f
-cwire_top_p top_p vss 345f
-cwire_top_m top_m vss 320f
+cwire_top_p top_p vss 125f
+cwire_top_m top_m vss 115f
 cwire_en8 en[8] vss 385f
 cwire_en7 en[7] vss 470f
 cwire_en6 en[6] vss 470f

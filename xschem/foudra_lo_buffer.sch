@@ -394,8 +394,8 @@ N -20 0 -40 0 {lab=b3}
 C {devices/lab_pin.sym} -40 0 0 0 {name=l91 sig_type=std_logic lab=b3}
 N 20 0 40 0 {lab=vdd}
 C {devices/lab_pin.sym} 40 0 0 1 {name=l92 sig_type=std_logic lab=vdd}
-T {NAND2 3/2.5: the PMOS drive rises with
-the LO and falls with its delayed copy} 50 -25 0 0 0.25 0.25 {}
+T {NAND2 3/2.5: the PMOS drive rises at once
+and falls with the delayed copy} 50 -25 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 160 0 0 {name=M24
 L=0.15
 W=2.5
@@ -461,8 +461,8 @@ N -20 700 -40 700 {lab=b3}
 C {devices/lab_pin.sym} -40 700 0 0 {name=l107 sig_type=std_logic lab=b3}
 N 20 700 40 700 {lab=vdd}
 C {devices/lab_pin.sym} 40 700 0 1 {name=l108 sig_type=std_logic lab=vdd}
-T {NOR2 1.5/5: the NMOS drive falls with
-the LO and rises with its delayed copy} 50 675 0 0 0.25 0.25 {}
+T {NOR2 1.5/5: the NMOS drive falls at once
+and rises with the delayed copy} 50 675 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 860 0 0 {name=M28
 L=0.15
 W=5
@@ -528,9 +528,9 @@ N 380 1400 360 1400 {lab=b3}
 C {devices/lab_pin.sym} 360 1400 0 0 {name=l123 sig_type=std_logic lab=b3}
 N 420 1400 440 1400 {lab=vdd}
 C {devices/lab_pin.sym} 440 1400 0 1 {name=l124 sig_type=std_logic lab=vdd}
-T {1.3/2.6: delayed copy of the LO. Its delay
-sets the dead time on both edges, so the
-dead time follows the gate delay} 450 1375 0 0 0.25 0.25 {}
+T {1.3/2.6: delayed copy of the side's input.
+Its delay sets the dead time on both edges,
+so the dead time follows the gate delay} 450 1375 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1560 0 0 {name=M32
 L=0.15
 W=1.3
@@ -695,9 +695,9 @@ N 1280 0 1260 0 {lab=p_p3}
 C {devices/lab_pin.sym} 1260 0 0 0 {name=l163 sig_type=std_logic lab=p_p3}
 N 1320 0 1340 0 {lab=vdd}
 C {devices/lab_pin.sym} 1340 0 0 1 {name=l164 sig_type=std_logic lab=vdd}
-T {20/40: 300 fF of rail wire, 31 fixed
+T {20/40: about 340 fF of rail wire, 31 fixed
 inverters and up to 31 compensation
-MIMs, about 450 fF} 1350 -25 0 0 0.25 0.25 {}
+MIMs, about 500 fF} 1350 -25 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 160 0 0 {name=M42
 L=0.15
 W=20
@@ -716,7 +716,7 @@ N 1320 160 1340 160 {lab=vss}
 C {devices/lab_pin.sym} 1340 160 0 1 {name=l168 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 700 0 0 {name=M43
 L=0.15
-W=1.1
+W=1.05
 nf=1
 mult=1
 model=pfet_01v8
@@ -730,13 +730,13 @@ N 380 700 360 700 {lab=p_nset}
 C {devices/lab_pin.sym} 360 700 0 0 {name=l171 sig_type=std_logic lab=p_nset}
 N 420 700 440 700 {lab=vdd}
 C {devices/lab_pin.sym} 440 700 0 1 {name=l172 sig_type=std_logic lab=vdd}
-T {0.55/1.1, weaker than the PMOS chain:
+T {0.52/1.05, weaker than the PMOS chain:
 delays the NMOS drive by the extra delay
 of the unit's PMOS gate path, so that
 both edges get about the same non-overlap} 450 675 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 860 0 0 {name=M44
 L=0.15
-W=0.55
+W=0.52
 nf=1
 mult=1
 model=nfet_01v8
@@ -866,8 +866,8 @@ N -20 2000 -40 2000 {lab=a3}
 C {devices/lab_pin.sym} -40 2000 0 0 {name=l203 sig_type=std_logic lab=a3}
 N 20 2000 40 2000 {lab=vdd}
 C {devices/lab_pin.sym} 40 2000 0 1 {name=l204 sig_type=std_logic lab=vdd}
-T {NAND2 3/2.5: the PMOS drive rises with
-the LO and falls with its delayed copy} 50 1975 0 0 0.25 0.25 {}
+T {NAND2 3/2.5: the PMOS drive rises at once
+and falls with the delayed copy} 50 1975 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2160 0 0 {name=M52
 L=0.15
 W=2.5
@@ -933,8 +933,8 @@ N -20 2700 -40 2700 {lab=a3}
 C {devices/lab_pin.sym} -40 2700 0 0 {name=l219 sig_type=std_logic lab=a3}
 N 20 2700 40 2700 {lab=vdd}
 C {devices/lab_pin.sym} 40 2700 0 1 {name=l220 sig_type=std_logic lab=vdd}
-T {NOR2 1.5/5: the NMOS drive falls with
-the LO and rises with its delayed copy} 50 2675 0 0 0.25 0.25 {}
+T {NOR2 1.5/5: the NMOS drive falls at once
+and rises with the delayed copy} 50 2675 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2860 0 0 {name=M56
 L=0.15
 W=5
@@ -1000,9 +1000,9 @@ N 380 3400 360 3400 {lab=a3}
 C {devices/lab_pin.sym} 360 3400 0 0 {name=l235 sig_type=std_logic lab=a3}
 N 420 3400 440 3400 {lab=vdd}
 C {devices/lab_pin.sym} 440 3400 0 1 {name=l236 sig_type=std_logic lab=vdd}
-T {1.3/2.6: delayed copy of the LO. Its delay
-sets the dead time on both edges, so the
-dead time follows the gate delay} 450 3375 0 0 0.25 0.25 {}
+T {1.3/2.6: delayed copy of the side's input.
+Its delay sets the dead time on both edges,
+so the dead time follows the gate delay} 450 3375 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 3560 0 0 {name=M60
 L=0.15
 W=1.3
@@ -1167,9 +1167,9 @@ N 1280 2000 1260 2000 {lab=m_p3}
 C {devices/lab_pin.sym} 1260 2000 0 0 {name=l275 sig_type=std_logic lab=m_p3}
 N 1320 2000 1340 2000 {lab=vdd}
 C {devices/lab_pin.sym} 1340 2000 0 1 {name=l276 sig_type=std_logic lab=vdd}
-T {20/40: 300 fF of rail wire, 31 fixed
+T {20/40: about 340 fF of rail wire, 31 fixed
 inverters and up to 31 compensation
-MIMs, about 450 fF} 1350 1975 0 0 0.25 0.25 {}
+MIMs, about 500 fF} 1350 1975 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 2160 0 0 {name=M70
 L=0.15
 W=20
@@ -1188,7 +1188,7 @@ N 1320 2160 1340 2160 {lab=vss}
 C {devices/lab_pin.sym} 1340 2160 0 1 {name=l280 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 2700 0 0 {name=M71
 L=0.15
-W=1.1
+W=1.05
 nf=1
 mult=1
 model=pfet_01v8
@@ -1202,13 +1202,13 @@ N 380 2700 360 2700 {lab=m_nset}
 C {devices/lab_pin.sym} 360 2700 0 0 {name=l283 sig_type=std_logic lab=m_nset}
 N 420 2700 440 2700 {lab=vdd}
 C {devices/lab_pin.sym} 440 2700 0 1 {name=l284 sig_type=std_logic lab=vdd}
-T {0.55/1.1, weaker than the PMOS chain:
+T {0.52/1.05, weaker than the PMOS chain:
 delays the NMOS drive by the extra delay
 of the unit's PMOS gate path, so that
 both edges get about the same non-overlap} 450 2675 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2860 0 0 {name=M72
 L=0.15
-W=0.55
+W=0.52
 nf=1
 mult=1
 model=nfet_01v8

@@ -51,7 +51,7 @@ N 80 -340 100 -340 {lab=vss}
 C {devices/lab_pin.sym} 100 -340 0 1 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 60 0 0 0 {name=M3
 L=0.15
-W=0.84
+W=1.1
 nf=1
 mult=1
 model=pfet_01v8
@@ -66,10 +66,10 @@ C {devices/lab_pin.sym} 20 0 0 0 {name=l11 sig_type=std_logic lab=p_ndrv}
 N 80 0 100 0 {lab=vdd}
 C {devices/lab_pin.sym} 100 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {fixed inverter on the NMOS drive rail,
-minimum size} 110 -25 0 0 0.25 0.25 {}
+sized for the NAND2 below} 110 -25 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 160 0 0 {name=M4
 L=0.15
-W=0.42
+W=0.55
 nf=1
 mult=1
 model=nfet_01v8
@@ -153,7 +153,7 @@ T {en next to the rail, the LO
 input next to the output} 450 -225 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=M9
 L=0.15
-W=1.5
+W=2.2
 nf=1
 mult=1
 model=pfet_01v8
@@ -169,7 +169,7 @@ N 420 0 440 0 {lab=vdd}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l36 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 560 0 0 0 {name=M10
 L=0.15
-W=1.5
+W=2.2
 nf=1
 mult=1
 model=pfet_01v8
@@ -183,11 +183,11 @@ N 540 0 520 0 {lab=en}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l39 sig_type=std_logic lab=en}
 N 580 0 600 0 {lab=vdd}
 C {devices/lab_pin.sym} 600 0 0 1 {name=l40 sig_type=std_logic lab=vdd}
-T {NAND2 1.5/1: drives the 5.3 um NMOS gate;
-en low holds the NMOS on} 610 -25 0 0 0.25 0.25 {}
+T {NAND2 2.2/1.8: drives the 5.3 um NMOS gate and its
+local wiring within about 40 ps; en low holds the NMOS on} 610 -25 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 160 0 0 {name=M11
 L=0.15
-W=1
+W=1.8
 nf=1
 mult=1
 model=nfet_01v8
@@ -203,7 +203,7 @@ N 420 160 440 160 {lab=vss}
 C {devices/lab_pin.sym} 440 160 0 1 {name=l44 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=M12
 L=0.15
-W=1
+W=1.8
 nf=1
 mult=1
 model=nfet_01v8
@@ -298,7 +298,7 @@ N 1480 -340 1500 -340 {lab=vss}
 C {devices/lab_pin.sym} 1500 -340 0 1 {name=l66 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 0 0 0 {name=M17
 L=0.15
-W=0.84
+W=1.1
 nf=1
 mult=1
 model=pfet_01v8
@@ -313,10 +313,10 @@ C {devices/lab_pin.sym} 1420 0 0 0 {name=l69 sig_type=std_logic lab=m_ndrv}
 N 1480 0 1500 0 {lab=vdd}
 C {devices/lab_pin.sym} 1500 0 0 1 {name=l70 sig_type=std_logic lab=vdd}
 T {fixed inverter on the NMOS drive rail,
-minimum size} 1510 -25 0 0 0.25 0.25 {}
+sized for the NAND2 below} 1510 -25 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 160 0 0 {name=M18
 L=0.15
-W=0.42
+W=0.55
 nf=1
 mult=1
 model=nfet_01v8
@@ -400,7 +400,7 @@ T {en next to the rail, the LO
 input next to the output} 1850 -225 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 0 0 0 {name=M23
 L=0.15
-W=1.5
+W=2.2
 nf=1
 mult=1
 model=pfet_01v8
@@ -416,7 +416,7 @@ N 1820 0 1840 0 {lab=vdd}
 C {devices/lab_pin.sym} 1840 0 0 1 {name=l94 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1960 0 0 0 {name=M24
 L=0.15
-W=1.5
+W=2.2
 nf=1
 mult=1
 model=pfet_01v8
@@ -430,11 +430,11 @@ N 1940 0 1920 0 {lab=en}
 C {devices/lab_pin.sym} 1920 0 0 0 {name=l97 sig_type=std_logic lab=en}
 N 1980 0 2000 0 {lab=vdd}
 C {devices/lab_pin.sym} 2000 0 0 1 {name=l98 sig_type=std_logic lab=vdd}
-T {NAND2 1.5/1: drives the 5.3 um NMOS gate;
-en low holds the NMOS on} 2010 -25 0 0 0.25 0.25 {}
+T {NAND2 2.2/1.8: drives the 5.3 um NMOS gate and its
+local wiring within about 40 ps; en low holds the NMOS on} 2010 -25 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 160 0 0 {name=M25
 L=0.15
-W=1
+W=1.8
 nf=1
 mult=1
 model=nfet_01v8
@@ -450,7 +450,7 @@ N 1820 160 1840 160 {lab=vss}
 C {devices/lab_pin.sym} 1840 160 0 1 {name=l102 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 300 0 0 {name=M26
 L=0.15
-W=1
+W=1.8
 nf=1
 mult=1
 model=nfet_01v8

@@ -9,84 +9,65 @@ array modulates the load of the main array without a quarter-wave inverter, and 
 efficiency peaks again at code 31 (6 dB back-off, main array full, peaking array idle).
 
 ```
-                    trim[2:0]
-                        |
-lo_in --+--> delay line (trimmed) --> LO buffer ==4==> peaking array (31 units) --peak_p, peak_m--+
-(50 ohm)|                                                ^ peak_en[8:0]                           |
-        +--> delay line (code 4)  --> LO buffer ==4==> main array (31 units)    --main_p, main_m--+--> output network --> out (50 ohm)
-                                                         ^ main_en[8:0]          T1: main_p to peak_m
-acw[5:0], bb_clk, rst_n --> decoder ---------------------+                        T2: peak_p to main_m
-                                                                                  secondaries in series
+                          trim[2:0]
+                              |
+lo_in --+--> LO gate --> delay line (trimmed) --> LO buffer ==4==> peaking array (31 units) --peak_p, peak_m--+
+(50 ohm)|     ^ peak_run                                             ^ peak_en[8:0]                           |
+        +--> LO gate --> delay line (code 4)  --> LO buffer ==4==> main array (31 units, drawn) --main_p, main_m--+--> output network --> out (50 ohm)
+              (held running)                                         ^ main_en[8:0]         T1: main_p to peak_m
+acw[5:0], bb_clk, rst_n --> decoder --> enable drivers --------------+                      T2: peak_p to main_m
+                                                                                            secondaries in series
 ```
+
+The peaking LO path stops while the peaking array is idle (codes 0 to 31): the decoder
+registers peak_run with the enables, and a clock gate at the head of the peaking path
+passes whole LO pulses only. The main path has an identical gate held running, so both
+paths keep one delay. Every enabled unit also switches a small MIM capacitor onto each
+drive rail of its array, so the rail edges slow by a fixed amount per code. This cancels
+the earlier plate edges of the higher codes, which are the main source of AM-PM.
 
 ## Results
 
-All figures below come from one `signoff run signoff/foudra.toml` (SIGNOFF OPEN) on the
-schematics: every analog block as transistors from its xschem schematic or SPICE subcircuit,
-with estimated wire loads and no extracted layout, and the decoder as kit standard cells at
-transistor level. Worst means the worst of the corners that the row covers.
-
-| Row | Limit | Worst value | Where | Other corners | Status |
-|---|---|---|---|---|---|
-| pout: output power at code 62 | at least 13 dBm | 14.00 dBm | ss_cold | tt 15.63, ss_hot 14.07, ff_cold 16.54 | met |
-| efficiency_full: efficiency at code 62 | at least 30 % | 38.5 % | ss_hot | tt 41.5, ss_cold 39.1, ff_cold 41.4 | met |
-| efficiency_backoff: efficiency at code 31 | at least 22 % | 26.2 % | ss_hot | tt 28.3, ss_cold 28.1, ff_cold 27.9 | met |
-| efficiency_backoff_stretch: code 31, stretch | at least 28 % | 28.3 % | tt | | met (stretch) |
-| supply_power: supply power at code 62 | at most 120 mW | 88.1 mW | tt | | met |
-| inl: static AM-AM INL, 6 mismatch samples | at most 1 LSB | 1.018 LSB | tt, sample 2 | samples 0.985 to 1.018 | missed, open |
-| ampm: AM-PM peak to peak, trim code 4 held | at most 8 deg | 37.6 deg | ss_cold | tt 16.6, ss_hot 31.4, ff_cold 6.2 | missed, open |
-| ampm_untrimmed: AM-PM at the mid trim code | printed | | | | not built (trim) |
-| function_typical: rising steps at tt | at least 15 | 15 | tt | | met |
-| function: rising steps | at least 15 | 15 | every corner | | met |
-| model_agreement: model against transistors | at most 0.3 dB | | | | not built (model) |
-| evm: EVM through the model | at most -30 dB | | | | not built (EVM bench) |
-| decoder_bench, decoder_reset | 0 | | | | not built |
-| decoder_route, decoder_setup_slack, decoder_hold_slack | 0, at least 0 ns | | | | not built |
-
-The project's own rows from the same run:
-
-| Row | Limit | Worst value | Where | Status |
-|---|---|---|---|---|
-| network_efficiency | at least 70 % | 72.7 % | ff_cold | met |
-| network_detune | -25 to 25 deg | -21.8 deg | ff_cold | met |
-| delay_line_max | at most 300 ps | 242 ps | ss_cold | met |
-| delay_line_monotonic | at least 1 ps | 2.4 ps | ff_cold | met |
-| delay_line_lsb (tt) | at most 8 ps | 7.65 ps | tt | met |
-| delay_line_duty_low, delay_line_duty_high | 48 to 52 % | 48.9 %, 51.6 % | ss_hot, ss_cold | met |
-| delay_line_swing | at least 90 % | 99.8 % | ss_hot | met |
-| antiphase_skew | at most 5 ps | 14.3 ps | ss_cold | missed, open |
-| enable_delay_change | at most 2 ps | 0.62 ps | ss_cold | met |
-| nonoverlap_min | at least 10 ps | 17.6 ps | ff_cold | met |
-| nonoverlap_max | at most 60 ps | 70.2 ps | ss_cold | missed, open |
-| switch_resistance | at most 10 ohm | 9.5 ohm | ss_cold | met |
-
-The planted fault (the LO buffer's split outputs swapped) fails the row nonoverlap_min, as
-it must. Each open row stands in the list of open items, `signoff/pending`, with its reason, and the
-Design failures document in `doc/` records each failure met so far with its cause and fix.
+RESULTS_PLACEHOLDER
 
 ## Getting started
 
-You need the tools of this machine on PATH (ngspice, xschem, yosys, and the `signoff`
-sign-off command) and the SKY130 kit under `$PDK_ROOT`. Two commands do the whole set-up:
+You need the tools of this machine on PATH (ngspice, xschem, yosys, magic, netgen, klayout
+and the `signoff` sign-off command) and the SKY130 kit under `$PDK_ROOT`. Two commands do
+the whole set-up:
 
 | Command | What it does |
 |---|---|
-| `make whole` | builds the netlists and the decoder, runs the whole circuit at tt and prints its figures |
+| `make whole` | builds the netlists, the decoder and the main array layout, runs the nominal whole circuit at tt and prints its figures |
 | `.ci/run` | installs the packages that the tests use, then runs `make check` as CI does |
 
 The test command is `make check`. It runs the measurement tests (`make test`) and then
-`signoff run signoff/foudra.toml` on the whole configuration (`make signoff`).
+`signoff run` on each configuration in `signoff/` (`make signoff`).
+
+Other targets:
+
+| Command | What it does |
+|---|---|
+| `make mismatch` | the whole circuit at tt with the 6 mismatch samples of the inl row and the nominal run (7 runs, about 19 GB) |
+| `make trim` | the full trim search at tt, which writes the best code into `params/trim.spice` |
+| `make crossed` | the short testbenches at the crossed corners, and the table in `doc/crossed_corners.rst` |
+| `make layout` | draws the main array in Magic (`build/layout/foudra_main_array.gds`) |
 
 ## Sign-off
 
 `signoff` is the project's sign-off tool, and the project needs it: it runs every testbench
 at the corners of the specification, with fixed-seed mismatch where a row asks for it,
-compares each figure with its limit, and plants the faults listed in the configuration. Only
-a run that ends in SIGNOFF PASS is signed off. Until then it ends in SIGNOFF OPEN, and every
-row that is not met yet, or whose part is not built yet, stands in `signoff/pending` with its
-reason. The limits of the specification are in `signoff/foudra.limits.toml`, a locked copy
-that the project does not edit; `signoff/foudra.toml` includes it and adds the benches, the
-project's own rows and the faults.
+compares each figure with its limit, checks the drawn main array (DRC, LVS, extraction) and
+plants the faults listed in the configurations. Only a run that ends in SIGNOFF PASS is
+signed off. Until then it ends in SIGNOFF OPEN, and every row that is not met yet, or whose
+part is not built yet, stands in `signoff/pending` with its reason. The limits of the
+specification are in `signoff/foudra.limits.toml`, a locked copy that the project does not
+edit.
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| `signoff/foudra_main_array.toml` | analog | the drawn main array: DRC in both decks, LVS, capacitance extraction, its switch resistance, the layout fault |
+| `signoff/foudra.toml` | models | every row of the specification and the project's own rows, on the whole circuit with the extracted main array and the other blocks as schematics |
 
 The corners are:
 
@@ -99,31 +80,52 @@ The corners are:
 
 ## Testbenches
 
-| Bench | Deck | What it measures |
+| Bench | Deck or script | What it measures |
 |---|---|---|
 | network | `benches/network.sp` | AC: load that each array side sees at 900 MHz, network efficiency |
 | delay_line | `benches/delay_line.sp` | delay per trim code on both edges, step, duty, swing |
 | lo_buffer | `benches/lo_buffer.sp` | true and complement skew, drive edges with all enables low and high |
+| lo_gate | `benches/lo_gate.sp` | whole pulses at every start and stop of the peaking LO gate, duty, delay, stopped current |
 | unit | `benches/unit.sp` | non-overlap at the switch gates, switch on-resistance |
+| array | `benches/array.sp` | both LO paths, the drawn main array, the peaking array and the output network with static codes 3, 17, 31 and 62: output phase per code, plate and gate timing of main unit 30 |
+| main_array | `benches/main_array.sp` | switch resistance of the drawn main array alone (its own configuration) |
 | whole | `benches/whole.sp` | the whole circuit through 16 codes: power, efficiency, INL, AM-PM |
+| trim | `scripts/trim.py` | the phase step from code 31 to code 35 at the recorded trim code and its neighbours, and the untrimmed AM-PM |
 
 The whole testbench feeds the LO (0 to vdd, 50 ps edges) through 50 ohm, runs bb_clk at
-f_LO/8 and steps the ACW through 2, 6, 10, 14, 18, 22, 26, 31, 35, 39, 43, 47, 51, 55, 59
-and 62 after two periods of reset. Each code lasts 8 LO cycles: the first 4 are dropped and
-the next 4 are measured (`scripts/measure.py`). The decoder runs as kit standard cells at
-transistor level on its own supply, so the efficiency counts the LO buffers, delay lines and
-arrays only. In the sign-off run above, the whole testbench at tt took 12 minutes of one core (ss_cold 11, ff_cold 14), and
-the whole sign-off run took 23 minutes on 8 cores.
+f_LO/8 and steps the ACW through 2, 8, 12, 16, 20, 24, 28, 31, 35, 39, 43, 47, 51, 55, 59
+and 62 after two periods of reset. Each code lasts 8 LO cycles: the first 5 are dropped and
+the last 3 are measured (`scripts/measure.py`). A run at ss_cold showed why the window is
+not shorter: at code 8 the output phase in the fifth cycle of its window was still 1.6
+degrees from its settled value (0.05 LSB in amplitude), against the 0.1 degree and 0.1 LSB
+that a shorter window would have to show. The decoder runs as kit standard cells at
+transistor level on its own supply, with kit buffers driving the enable buses, so the
+efficiency counts the LO gates, LO buffers, delay lines and arrays only.
+
+RUNTIME_PLACEHOLDER
+
+## Trim
+
+The peaking delay line's trim sets the skew between the two LO paths. `make trim` runs the
+trim bench at tt with every code 0 to 7: one transient steps the trim through pairs of code
+windows at 31 and 35 and takes the phase step between them, and `scripts/trim.py record`
+writes the code with the smallest step into `params/trim.spice`, which every testbench
+reads. CI runs the same bench with the recorded code and its two neighbours, and the row
+trim_recorded fails when the recorded code is no longer the best of the three.
+
+TRIM_PLACEHOLDER
 
 ## Sources
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: `foudra_delay_line`, `foudra_lo_buffer`, `foudra_unit` |
-| `spice/` | levels above: `foudra_array`, `foudra_core`, `foudra_output_network` |
+| `xschem/` | leaf cells: `foudra_lo_gate`, `foudra_delay_line`, `foudra_lo_buffer`, `foudra_unit` |
+| `spice/` | levels above: `foudra_array` (schematic, with wire loads from the extraction), `foudra_main_array` (the drawn array's schematic), `foudra_core`, `foudra_output_network` |
+| `layout/foudra_main_array.tcl` | the main array, drawn common-centroid by a Magic script with the kit's device generators |
 | `rtl/foudra_decoder.sv` | the ACW decoder |
 | `synth/`, `scripts/yosys_to_spice.py` | decoder synthesis to sky130_fd_sc_hd and its SPICE netlist |
-| `params/trim.spice` | the trim code that the whole testbench holds |
-| `scripts/measure.py` | the whole testbench's measurements |
+| `params/trim.spice` | the trim code that the testbenches hold, written by `make trim` |
+| `scripts/measure.py`, `scripts/trim.py` | the measurements of the whole, array and trim testbenches |
+| `crossed/`, `scripts/crossed_table.py` | the crossed corners, outside CI |
 | `tests/` | tests of the measurements, and the planted faults |
-| `doc/` | Design review and Design failures |
+| `doc/` | Design review, Design failures, Crossed corners, Main array layout |
