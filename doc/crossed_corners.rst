@@ -239,9 +239,10 @@ Every other row is met at every crossing. The output network's efficiency stays 
 What was not run
 ----------------
 
-The array testbench (array) is left out of this pass. It was being rewritten with the
-peaking LO gate and the wire loads of the drawn main array while the pass ran, and it has
-no row of its own yet. The LO gate (lo_gate) is left out for the same reason: its schematic
-changed several times during the pass. Add both benches, with their rows once they have
-some, and run ``make crossed`` again. The whole circuit, the trim search and the mismatch
-samples are not run at the crossings.
+The pass above ran on the first-cut design. Since then the LO buffer's non-overlap follows
+gate delays instead of the poly resistor, every unit carries the compensation capacitors,
+and the peaking LO gate stands at the head of the peaking path. The crossings have not been
+run on that design. The configuration now holds the array testbench (with the extracted
+main array) and the LO gate's testbench with their rows, and ``make crossed`` runs them
+too. The whole circuit, the trim search and the mismatch samples are not run at the
+crossings.

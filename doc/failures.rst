@@ -367,3 +367,22 @@ is kept because it is the one that holds the efficiency rows nearest their limit
 rows ampm, array_ampm_main and array_ampm stay open with these figures. Closing them needs
 lighter drive rails (a floorplan that feeds each row of units from a trunk, or rails on
 a higher metal), which is the next layout change.
+
+Extracted main array lags the schematic peaking array
+-----------------------------------------------------
+
+With the extracted main array in the array testbench (attempt 9's sizes, trim code 5), the
+output at code 62 came out 22 degrees ahead of code 31 at tt, and at ss_cold the code-62
+amplitude fell from 1.46 V (schematic arrays) to 0.96 V. Each drawn unit carries 12 to 15
+fF of its own wiring on each inner node (pa, na, pg, ng), which the unit schematic does not,
+so the drawn units' gate paths are slower than those of the schematic peaking array. The
+two arrays then add out of phase at the higher codes, far beyond the trim range, and at tt
+the NMOS gate of a drawn unit fell no earlier than its PMOS gate, so its switches overlapped
+on the rising output edge (gate midpoints 20 ps apart against 52 ps on the schematic).
+Spacing the two sides' drive rails 3 um further apart cut the antiphase coupling between
+m_pdrv and p_ndrv from 52 to 24 fF but changed neither figure. The whole testbench at ss_hot
+gave 10.0 dBm, 15.5 % at code 62, 14.4 % at code 31, 52 degrees of AM-PM and 12 rising steps.
+
+The fix is not in yet. Either the peaking array takes the same drawn cell, so that both
+paths carry the same wiring, or the unit's inner nodes get estimated wire loads that the
+schematic peaking array carries too, with the unit's gate drivers sized for them.

@@ -28,7 +28,67 @@ the earlier plate edges of the higher codes, which are the main source of AM-PM.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+Every figure below comes from one `signoff run` of `signoff/foudra.toml` (`.ci/run` on a
+clean clone, 2026-12-21, SIGNOFF OPEN). The transistor rows of the specification come from
+the whole circuit with the extracted main array (capacitance only) and every other block
+as transistors from its schematic, with the decoder as kit standard cells. The block rows
+come from each block's schematic, except the array rows, which hold the extracted main
+array. The drawn array's own configuration (`signoff/foudra_main_array.toml`) passed in the
+same run: no DRC error in either deck, LVS matched, and a switch resistance of 9.48 ohm at
+ss_cold against 10 (extracted layout).
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| pout: output power at code 62 | at least 13 dBm | 14.23 | 9.71 | 10.09 | 16.14 | missed, open |
+| efficiency_full: efficiency at code 62 | at least 30 % | 26.4 | 15.0 | 15.6 | 30.7 | missed, open |
+| efficiency_backoff: efficiency at code 31 | at least 22 % | 18.2 | 16.3 | 14.4 | 19.1 | missed, open |
+| efficiency_backoff_stretch | at least 28 % at tt | 18.2 | | | | missed (stretch) |
+| supply_power: supply power at code 62 | at most 120 mW at tt | 100.5 | | | | met |
+| inl: static AM-AM INL, 6 mismatch samples at tt | at most 1 LSB | 4.17 (samples 3.89 to 4.17) | | | | missed, open |
+| inl_corners: INL at each corner, nominal (own, stretch) | at most 1 LSB | 4.08 | 15.65 | 11.54 | 1.46 | missed (stretch) |
+| ampm: AM-PM peak to peak, trim code held | at most 8 deg | 31.8 | 55.6 | 52.6 | 20.0 | missed, open |
+| ampm_untrimmed: AM-PM at trim code 4 | printed | in the CI output | | | | printed |
+| function_typical: rising steps at tt | at least 15 | 15 | | | | met |
+| function: rising steps | at least 15 | 15 | 12 | 12 | 15 | missed, open |
+| model_agreement, evm, decoder rows | | | | | | not built |
+
+The project's own rows from the same run:
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| network_efficiency | at least 70 % | 72.9 | 72.8 | 72.8 | 72.7 | met |
+| network_detune | -25 to 25 deg | -5.6 | 8.4 | 8.4 | -21.8 | met |
+| delay_line_max | at most 300 ps | 164 | 242 | 233 | 127 | met |
+| delay_line_monotonic | at least 1 ps | 3.5 | 3.8 | 4.7 | 2.4 | met |
+| delay_line_lsb | at most 8 ps at tt | 7.65 | | | | met |
+| delay_line_duty_low, delay_line_duty_high | 48 to 52 % | 50.1 | 49.9, 51.5 | 48.8, 49.4 | 50.6, 51.0 | met |
+| delay_line_swing | at least 90 % | 99.97 | 99.85 | 99.78 | 100.0 | met |
+| antiphase_skew | at most 5 ps | 2.9 | 7.7 | 6.2 | 2.4 | missed, open |
+| enable_delay_change | at most 2 ps | 11.9 | 24.8 | 19.5 | 7.2 | missed, open |
+| lo_gate_pulse_min | at least 90 % | 99.9 | 99.2 | 98.9 | 99.5 | met |
+| lo_gate_runts, lo_gate_stray_pulses | 0 | 0 | 0 | 0 | 0 | met |
+| lo_gate_duty_change | -1 to 1 % | -0.03 | 0.38 | -0.52 | 0.24 | met |
+| lo_gate_delay | at most 150 ps | 77.5 | 109.5 | 107.4 | 57.1 | met |
+| lo_gate_stopped_current | at most 1000 nA | 47.6 | 44.9 | 66.9 | 32.9 | met |
+| lo_gate_pulses, lo_gate_input_cap, lo_gate_stopped_level | at least 7, at most 30 fF, at most 50 mV | 7, 18.6, 2.9 | 7, 17.0, 2.7 | 7, 18.1, 3.3 | 7, 18.9, 2.6 | met |
+| nonoverlap_min | at least 10 ps | 28.9 | 63.8 | 45.0 | 17.4 | met |
+| nonoverlap_max | at most 60 ps | 33.0 | 77.2 | 60.1 | 18.2 | missed, open |
+| switch_resistance | at most 10 ohm | 7.70 | 9.48 | 9.46 | 6.43 | met |
+| array_ampm_main | at most 4 deg | 9.7 | 25.3 | 20.3 | 5.5 | missed, open |
+| array_ampm | at most 8 deg | 31.8 | 55.5 | 52.4 | 19.9 | missed, open |
+| trim_recorded | 0 at tt | in the CI output | | | | open |
+
+The planted faults: the LO buffer's split outputs swapped fails nonoverlap_min, and the
+main array's bottom-plate vias left out fails LVS in the drawn array's configuration.
+
+The whole circuit does its job at every corner, but with the drawn main array it misses
+most of its power, efficiency and linearity rows. The drawn units carry 12 to 15 fF of
+their own wiring on each inner node, which the schematic peaking array does not, so the
+main array lags the peaking array far beyond the trim range and the two add out of phase
+above code 31. On schematic arrays with the extracted wire loads, the array testbench gave
+11.8 degrees of AM-PM at tt and 23.8 at ss_cold with 21.9 % at code 31 at ss_hot. Each row
+that is not met stands in `signoff/pending` with its reason, and the Design failures
+document records every attempt with its figures.
 
 ## Getting started
 
@@ -102,7 +162,11 @@ that a shorter window would have to show. The decoder runs as kit standard cells
 transistor level on its own supply, with kit buffers driving the enable buses, so the
 efficiency counts the LO gates, LO buffers, delay lines and arrays only.
 
-RUNTIME_PLACEHOLDER
+With the extracted main array a whole-circuit run holds about 2.7 GB (peak resident size of
+ngspice, read from the process table during a run at tt) and takes about 25 minutes of one
+core when the machine is shared with other runs (a run at ss_hot on 2026-12-21 took 24
+minutes of processor time). The first cut, on schematic arrays with 50 fF rail estimates,
+took 12 minutes and 1.9 GB. `make signoff` therefore runs six simulations at once. In the CI run above the trim bench (26 code windows in one transient) was the longest single run, and `.ci/run` took well over the 45-minute aim.
 
 ## Trim
 
@@ -113,7 +177,15 @@ writes the code with the smallest step into `params/trim.spice`, which every tes
 reads. CI runs the same bench with the recorded code and its two neighbours, and the row
 trim_recorded fails when the recorded code is no longer the best of the three.
 
-TRIM_PLACEHOLDER
+The code now recorded, 5, came from a full search on the first-cut circuit (schematic
+arrays, poly-resistor non-overlap, no compensation and no LO gate). It took 32 minutes of
+wall time and 2.5 GB on a shared machine, and the CI mode (three codes and the 16-code sweep
+at code 4) took 24 minutes. The steps near the best code were -0.25, -0.10 and +0.17 degree
+for codes 4, 5 and 6, and a second run placed the codes in another order and picked code 6:
+the phase step of one code moves by up to 0.07 degree with its place in the transient,
+which is close to the difference between neighbours. The search has not been run on the
+present circuit, whose main array (drawn and extracted) lags the schematic peaking array
+far beyond the trim range at every corner.
 
 ## Sources
 
