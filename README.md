@@ -29,7 +29,8 @@ the earlier plate edges of the higher codes, which are the main source of AM-PM.
 ## Results
 
 Every figure below comes from one `signoff run` of `signoff/foudra.toml` (`.ci/run` on a
-clean clone, 2026-12-21, SIGNOFF OPEN). The transistor rows of the specification come from
+clean clone, 2026-12-21). That run ended in SIGNOFF FAIL only because the rows function
+and trim_recorded were not yet in `signoff/pending`; both are listed now. The transistor rows of the specification come from
 the whole circuit with the extracted main array (capacitance only) and every other block
 as transistors from its schematic, with the decoder as kit standard cells. The block rows
 come from each block's schematic, except the array rows, which hold the extracted main
@@ -47,7 +48,7 @@ ss_cold against 10 (extracted layout).
 | inl: static AM-AM INL, 6 mismatch samples at tt | at most 1 LSB | 4.17 (samples 3.89 to 4.17) | | | | missed, open |
 | inl_corners: INL at each corner, nominal (own, stretch) | at most 1 LSB | 4.08 | 15.65 | 11.54 | 1.46 | missed (stretch) |
 | ampm: AM-PM peak to peak, trim code held | at most 8 deg | 31.8 | 55.6 | 52.6 | 20.0 | missed, open |
-| ampm_untrimmed: AM-PM at trim code 4 | printed | in the CI output | | | | printed |
+| ampm_untrimmed: AM-PM at trim code 4 | printed | 30.8 | | | | printed |
 | function_typical: rising steps at tt | at least 15 | 15 | | | | met |
 | function: rising steps | at least 15 | 15 | 12 | 12 | 15 | missed, open |
 | model_agreement, evm, decoder rows | | | | | | not built |
@@ -76,7 +77,7 @@ The project's own rows from the same run:
 | switch_resistance | at most 10 ohm | 7.70 | 9.48 | 9.46 | 6.43 | met |
 | array_ampm_main | at most 4 deg | 9.7 | 25.3 | 20.3 | 5.5 | missed, open |
 | array_ampm | at most 8 deg | 31.8 | 55.5 | 52.4 | 19.9 | missed, open |
-| trim_recorded | 0 at tt | in the CI output | | | | open |
+| trim_recorded | 0 at tt | -1 (steps 3.71, 3.92, 3.83 deg at codes 4, 5, 6) | | | | missed, open |
 
 The planted faults: the LO buffer's split outputs swapped fails nonoverlap_min, and the
 main array's bottom-plate vias left out fails LVS in the drawn array's configuration.
@@ -166,7 +167,7 @@ With the extracted main array a whole-circuit run holds about 2.7 GB (peak resid
 ngspice, read from the process table during a run at tt) and takes about 25 minutes of one
 core when the machine is shared with other runs (a run at ss_hot on 2026-12-21 took 24
 minutes of processor time). The first cut, on schematic arrays with 50 fF rail estimates,
-took 12 minutes and 1.9 GB. `make signoff` therefore runs six simulations at once. In the CI run above the trim bench (26 code windows in one transient) was the longest single run, and `.ci/run` took well over the 45-minute aim.
+took 12 minutes and 1.9 GB. `make signoff` therefore runs six simulations at once. In the CI run above the trim bench (26 code windows in one transient) was the longest single run (45 minutes of wall time), and `.ci/run` took 77 minutes on 8 cores, over the 45-minute aim.
 
 ## Trim
 
@@ -184,8 +185,9 @@ at code 4) took 24 minutes. The steps near the best code were -0.25, -0.10 and +
 for codes 4, 5 and 6, and a second run placed the codes in another order and picked code 6:
 the phase step of one code moves by up to 0.07 degree with its place in the transient,
 which is close to the difference between neighbours. The search has not been run on the
-present circuit, whose main array (drawn and extracted) lags the schematic peaking array
-far beyond the trim range at every corner.
+present circuit. On it the CI run gave phase steps of 3.71, 3.92 and 3.83 degrees at codes
+4, 5 and 6: the drawn main array lags the schematic peaking array by far more than one trim
+step, so the step hardly moves with the code.
 
 ## Sources
 
