@@ -164,9 +164,8 @@ transistor level on its own supply, with kit buffers driving the enable buses, s
 efficiency counts the LO gates, LO buffers, delay lines and arrays only.
 
 With the extracted main array a whole-circuit run holds about 2.7 GB (peak resident size of
-ngspice, read from the process table during a run at tt) and takes about 25 minutes of one
-core when the machine is shared with other runs (a run at ss_hot on 2026-12-21 took 24
-minutes of processor time). The first cut, on schematic arrays with 50 fF rail estimates,
+ngspice, read from the process table during a run at tt). In the CI run above, with six
+runs at once, each whole-circuit run took 24 to 30 minutes of wall time. The first cut, on schematic arrays with 50 fF rail estimates,
 took 12 minutes and 1.9 GB. `make signoff` therefore runs six simulations at once. In the CI run above the trim bench (26 code windows in one transient) was the longest single run (45 minutes of wall time), and `.ci/run` took 77 minutes on 8 cores, over the 45-minute aim.
 
 ## Trim
