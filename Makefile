@@ -82,28 +82,34 @@ trim: all
 
 # Crossed corners
 # Outside CI. Each crossing gets a signoff sim of its own, so that signoff's
-# table gives the status of every row there, with two benches at a time.
-# signoff sim exits 1 on a missed row as on a failed run, so every crossing
-# runs, the table is written, and then the target fails.
+# table gives the status of every row there, with two benches at a time;
+# make -j N runs N crossings at once. signoff sim exits 1 on a missed row as
+# on a failed run, so every crossing runs and keeps its exit status, the table
+# is written, and then the target fails.
 
 CROSSED_CONFIG := crossed/foudra_crossed.toml
 CROSSED_OUT := build/crossed
 CROSSED_JOBS ?= 2
 CROSSED_LIST = python3 -c 'import sys, tomllib; print(" ".join(item["name"] for item in tomllib.load(open(sys.argv[1], "rb"))[sys.argv[2]]))' $(CROSSED_CONFIG)
+CROSSINGS = $(shell $(CROSSED_LIST) corner)
 
-.PHONY: crossed
-crossed: all
-	@mkdir -p $(CROSSED_OUT)
+.PHONY: crossed $(CROSSINGS:%=crossing-%)
+crossed: $(CROSSINGS:%=crossing-%)
 	status=0; \
-	for corner in $$($(CROSSED_LIST) corner); do \
-	    echo "crossing $$corner"; \
-	    signoff sim $(CROSSED_CONFIG) $$($(CROSSED_LIST) bench) --corner $$corner --samples 0 -j $(CROSSED_JOBS) \
-	        --out $(CROSSED_OUT)/$$corner > $(CROSSED_OUT)/$$corner.log 2>&1 || status=1; \
-	    cat $(CROSSED_OUT)/$$corner.log; \
+	for corner in $(CROSSINGS); do \
+	    [ "$$(cat $(CROSSED_OUT)/$$corner.status)" = 0 ] || status=1; \
 	done; \
 	python3 scripts/crossed_table.py $(CROSSED_CONFIG) $(CROSSED_OUT) doc/crossed_corners.rst \
 	    --command "make crossed" || status=1; \
 	exit $$status
+
+$(CROSSINGS:%=crossing-%): crossing-%: all
+	@mkdir -p $(CROSSED_OUT)
+	@rm -f $(CROSSED_OUT)/$*.status
+	@echo "crossing $*"
+	signoff sim $(CROSSED_CONFIG) $$($(CROSSED_LIST) bench) --corner $* --samples 0 -j $(CROSSED_JOBS) \
+	    --out $(CROSSED_OUT)/$* > $(CROSSED_OUT)/$*.log 2>&1; echo $$? > $(CROSSED_OUT)/$*.status
+	@cat $(CROSSED_OUT)/$*.log
 
 # Main array layout
 # Magic runs in a fresh folder of its own, because it would read a stale .mag there in

@@ -1,6 +1,5 @@
 * Foudra arrays with static enables, plate timing and output phase per code
 
-.include spice/foudra_array.spice
 .include spice/foudra_output_network.spice
 .include params/trim.spice
 
@@ -77,13 +76,13 @@ rpeak6 peak_en6_src peak_en6 1k
 rpeak7 peak_en7_src peak_en7 1k
 rpeak8 peak_en8_src peak_en8 1k
 
-* Arrays and output network: the main array is the drawn one
+* Arrays and output network: both arrays are the drawn one (foudra_core says why)
 xarray_main main_p_pdrv main_p_ndrv main_m_pdrv main_m_ndrv
 + main_en8 main_en7 main_en6 main_en5 main_en4 main_en3 main_en2 main_en1 main_en0
 + main_p main_m vdd 0 foudra_main_array
 xarray_peak peak_p_pdrv peak_p_ndrv peak_m_pdrv peak_m_ndrv
 + peak_en8 peak_en7 peak_en6 peak_en5 peak_en4 peak_en3 peak_en2 peak_en1 peak_en0
-+ peak_p peak_m vdd 0 foudra_array
++ peak_p peak_m vdd 0 foudra_main_array
 xnetwork main_p main_m peak_p peak_m out 0 foudra_output_network
 rload out 0 50
 

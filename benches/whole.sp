@@ -1,7 +1,6 @@
 * Foudra whole circuit, 16 amplitude codes in one transient
 
 .include spice/foudra_core.spice
-.include spice/foudra_array.spice
 .include spice/foudra_output_network.spice
 .include build/decoder/foudra_decoder.spice
 .include params/trim.spice

@@ -79,10 +79,15 @@ the specification added cases 9 and 10; nothing was simulated for it.
        that no row sees.
      - serious
      - Once the main array is drawn, the whole, trim and model testbenches take the main
-       array from the extracted netlist under its own cell name, with the peaking array
-       still schematic, and the trim and the run time are measured again.
-     - whole, trim and array testbenches, which hold the extracted main array; the
-       drawn array's own configuration (DRC, LVS, switch resistance)
+       array from the extracted netlist under its own cell name, and the trim and the run
+       time are measured again. The peaking array was first kept schematic; with the drawn
+       main array beside it the two added out of phase above code 31 (Design failures,
+       "Extracted main array lags the schematic peaking array"), because the schematic
+       lacks the 12 to 16 fF of wiring on each inner node of a drawn unit. The peaking
+       array is the same 31 units, so it now takes the same drawn cell in those benches.
+     - whole, trim and array testbenches, which hold the extracted array for both the
+       main and the peaking array; the drawn array's own configuration (DRC, LVS, switch
+       resistance)
    * - 10
      - The EVM lookup table would come from the model that it corrects, so the model's own
        errors cancel. A transistor phase step of 5 degrees above code 31 gives about

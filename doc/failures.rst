@@ -386,3 +386,78 @@ gave 10.0 dBm, 15.5 % at code 62, 14.4 % at code 31, 52 degrees of AM-PM and 12 
 The fix is not in yet. Either the peaking array takes the same drawn cell, so that both
 paths carry the same wiring, or the unit's inner nodes get estimated wire loads that the
 schematic peaking array carries too, with the unit's gate drivers sized for them.
+
+Both arrays take the drawn cell
+-------------------------------
+
+Attempt 11. The peaking array is the same 31 units as the main array, so the whole, trim and
+array testbenches now take the drawn cell, from its extraction, for both, and the two paths
+carry the same wiring. The array testbench (both arrays extracted, codes 3, 17, 31 and 62,
+trim code 5) gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure (array testbench)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - AM-PM, codes 3 to 62 (deg), drawn main and schematic peaking array
+     - 31.8
+     - 55.5
+     - 52.4
+     - 19.9
+   * - AM-PM, codes 3 to 62 (deg), both arrays drawn
+     - 16.9
+     - 40.3
+     - 32.6
+     - 8.9
+   * - AM-PM, codes 3 to 31 (deg), both arrays drawn
+     - 10.6
+     - 26.8
+     - 21.4
+     - 6.2
+   * - output power at code 62 (dBm), both arrays drawn
+     - 15.1
+     - 12.6
+     - 12.2
+     - 16.6
+   * - efficiency at code 62 (%), both arrays drawn
+     - 28.4
+     - 23.3
+     - 21.3
+     - 30.3
+   * - efficiency at code 31 (%), both arrays drawn
+     - 18.5
+     - 16.5
+     - 14.7
+     - 20.1
+
+The two halves now add in phase (code 62 at ss_cold rose from 9.7 to 12.6 dBm), which
+is kept. The main half and the efficiency at code 31 did not move, because they belong to
+the drawn unit alone.
+
+Drawn units' inner wiring
+-------------------------
+
+The extraction gives each unit side about 90 fF of wiring on the nets that switch every
+LO period (pa, na, pg and ng 12 to 16 fF each, the bottom plate 19 fF, px, nx, cp and cn
+5 to 6 fF each; Main array layout, "Inner nodes of a unit"). At 1.8 V and 900 MHz that is
+about 16 mW for one array with every unit on, which is why the efficiency at code 31
+falls from 21.9 % (schematic arrays, attempt 9) to 14.7 % at ss_hot. The wiring on cp and
+cn also cuts the compensation step to about 0.9 fF a unit, so the main half on the drawn
+arrays is close to the uncompensated first cut's.
+
+Attempt 12: the track pitch of the unit's channels widened from 0.6 to 1.0 um (unit 8 um
+higher). The extraction changed by under 1 fF a net (pa 14.9 to 14.1 fF, na 14.1 to 13.2,
+pg 15.5 to 15.6, ng 12.2 to 13.0), so the wiring is mostly the stubs' and tracks'
+capacitance to the rails and the substrate, not track to track. Not kept.
+
+The fix is a unit floorplan with each inverter's PMOS and NMOS stacked and next to the
+device that it drives, rather than one row of seven PMOS devices beside nine NMOS devices,
+where every inner net crosses from one group to the other; and the compensation
+capacitors' switches under their capacitors. It is not drawn yet, so the rows that the
+wiring sets (efficiency_full, efficiency_backoff, pout at the slow corners, ampm) stay
+open.

@@ -1,7 +1,9 @@
 Main array layout
 =================
 
-The main array (``foudra_main_array``) is the only drawn block of Foudra. It holds the 31
+The drawn array (``foudra_main_array``) is the only drawn block of Foudra. The main and the
+peaking array are the same 31 units, so the whole, trim and array testbenches take this
+cell, from its extraction, for both. It holds the 31
 SCPA units of ``foudra_array`` in a 4 by 8 grid, each with its two unit capacitors and its
 four compensation capacitors, and its netlist is ``spice/foudra_main_array.spice``, the
 same 31 units and enables without the estimated wire loads. The layout is drawn by one
@@ -20,7 +22,7 @@ picture below is generated from that GDS, and you remake it with::
 Unit cell
 ---------
 
-The unit cell is 53.56 um wide and 39.22 um high, and it contains 38 devices: 32
+The unit cell is 53.56 um wide and 42.22 um high, and it contains 38 devices: 32
 transistors and 6 MIM capacitors. Side p fills the left half and side m is its mirror image
 in the right half. Each half has its seven PMOS devices in one nwell and its nine NMOS
 devices next to them, all in one row with every gate contact on top. Drains and sources
@@ -98,7 +100,7 @@ load.
 The met3 bars at the left edge gather each row's rails and enable tracks, with a static bar
 between any two drive bars. The top plates are joined by 4 um met4 straps over each column
 of capacitors, top_p by a met4 bar above the array and top_m by one below it. The whole
-array is 232.54 um by 319.76 um.
+array is 232.54 um by 343.76 um.
 
 Ports
 -----
@@ -163,7 +165,7 @@ The extracted wiring capacitance on the port nets (the sum of every capacitor th
 the net, from the same run) is:
 
 =================================  ===============  =====================================
-Net                                Extracted        Estimate in ``foudra_array``
+Net                                Extracted        First-cut estimate
 =================================  ===============  =====================================
 p_pdrv, p_ndrv                     344 fF, 346 fF   50 fF
 m_pdrv, m_ndrv                     335 fF, 334 fF   50 fF
@@ -179,6 +181,39 @@ compensation capacitors, which lies in parallel with them and adds about 0.54 fF
 the neighbouring rails and buses, over rails that grew with the wider unit. Of the top plates'
 load, 138 fF is coupling to the bottom plates, which is part of the series capacitance, and
 121 fF (top_p) and 111 fF (top_m) is capacitance to vss. These loads are several times the
-estimates that the LO buffer was sized for, so the whole circuit must be rerun with the
-extracted array before its timing figures can be trusted. Mismatch was not simulated on the
-extracted array, and the whole-circuit benches have not yet been run with it.
+first-cut estimates that the LO buffer was sized for. The estimates in ``foudra_array``,
+which now serves only as the load in the short LO buffer and unit testbenches, follow
+this extraction. Mismatch of the drawn array is that of its extracted devices, which the
+whole testbench's mismatch samples draw.
+
+Inner nodes of a unit
+---------------------
+
+The same capacitance extraction (``signoff run signoff/foudra_main_array.toml``, net
+names of unit 30) gives each unit side its own wiring, which the unit schematic does not
+carry:
+
+==================  ==========  ==========================================================
+Net                 Extracted   Largest parts
+==================  ==========  ==========================================================
+pa                  14.9 fF     vss 3.9, na 3.1, en[0] 2.3, vdd 2.1
+na                  14.1 fF     pa 3.1, vss 3.1, pg 2.7, vdd 2.1
+pg                  15.5 fF     vdd 3.7, na 2.7, ng 2.5, px 2.1
+ng                  12.2 fF     vss 2.8, vdd 2.7, pg 2.5, na 1.3
+bot                 18.9 fF     vdd 6.9, vss 5.7, top 4.5
+px, nx              5.3, 5.5    vss, pg, ng
+cp, cn              6.4, 6.0    vss 2.9, 2.8
+==================  ==========  ==========================================================
+
+That is about 90 fF a unit side that switches each LO period, more than the 71 fF unit
+capacitor. At 1.8 V and 900 MHz it takes about 0.26 mW a unit side, or 16 mW for the 62
+sides of one array with every unit on, which no schematic run paid. The single device
+row puts each driver 10 to 20 um from the device that it drives, with the tracks of both
+channels and a crossing on each inner net. A run with the track pitch widened from 0.6 to
+1.0 um changed these figures by less than 1 fF each (Design failures, "Drawn units' inner
+wiring"), so most of it is the stubs and tracks' capacitance to the rails and the
+substrate, not track to track.
+
+The wiring on cp and cn also weakens the compensation: when en is low, each idle unit's
+2.9 fF capacitor still loads its rail through 6 fF of wiring to ground (about 2 fF in
+series), so enabling a unit adds only about 0.9 fF to the rail instead of 2.9 fF.

@@ -17,13 +17,16 @@ xdelay_main main_gated main_lo vdd vss vss vdd vss foudra_delay_line
 xbuffer_main main_lo main_p_pdrv main_p_ndrv main_m_pdrv main_m_ndrv vdd vss foudra_lo_buffer
 xbuffer_peak peak_lo peak_p_pdrv peak_p_ndrv peak_m_pdrv peak_m_ndrv vdd vss foudra_lo_buffer
 
-* Arrays: the main array is the drawn one, the peaking array stays schematic
+* Arrays: both take the drawn array. The peaking array is the same 31 units, and as a
+* schematic it lacked the drawn units' inner wiring, so it ran ahead of the main array
+* and the two added out of phase (Design failures, "Extracted main array lags the
+* schematic peaking array")
 xarray_main main_p_pdrv main_p_ndrv main_m_pdrv main_m_ndrv
 + main_en[8] main_en[7] main_en[6] main_en[5] main_en[4] main_en[3] main_en[2] main_en[1] main_en[0]
 + main_p main_m vdd vss foudra_main_array
 xarray_peak peak_p_pdrv peak_p_ndrv peak_m_pdrv peak_m_ndrv
 + peak_en[8] peak_en[7] peak_en[6] peak_en[5] peak_en[4] peak_en[3] peak_en[2] peak_en[1] peak_en[0]
-+ peak_p peak_m vdd vss foudra_array
++ peak_p peak_m vdd vss foudra_main_array
 
 * Decoder, on its own supply
 xdecoder bb_clk rst_n acw[5] acw[4] acw[3] acw[2] acw[1] acw[0]

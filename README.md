@@ -177,16 +177,17 @@ writes the code with the smallest step into `params/trim.spice`, which every tes
 reads. CI runs the same bench with the recorded code and its two neighbours, and the row
 trim_recorded fails when the recorded code is no longer the best of the three.
 
-The code now recorded, 5, came from a full search on the first-cut circuit (schematic
-arrays, poly-resistor non-overlap, no compensation and no LO gate). It took 32 minutes of
-wall time and 2.5 GB on a shared machine, and the CI mode (three codes and the 16-code sweep
-at code 4) took 24 minutes. The steps near the best code were -0.25, -0.10 and +0.17 degree
-for codes 4, 5 and 6, and a second run placed the codes in another order and picked code 6:
-the phase step of one code moves by up to 0.07 degree with its place in the transient,
-which is close to the difference between neighbours. The search has not been run on the
-present circuit. On it the CI run gave phase steps of 3.71, 3.92 and 3.83 degrees at codes
-4, 5 and 6: the drawn main array lags the schematic peaking array by far more than one trim
-step, so the step hardly moves with the code.
+The code now recorded, 3, came from `make trim` on the present circuit (both arrays
+extracted), run on 2026-12-21 on this machine: 52 minutes of wall time, alone for its last
+20 minutes and beside four whole-circuit runs before, with a peak of 3.8 GB (peak resident
+size from `/usr/bin/time`). The phase steps from code 31 to code 35 were, for trim codes 0
+to 7: -0.71, -0.27, -0.22, +0.02, +0.31, +0.27, +0.56 and +0.59 degree, so code 3 is best by
+0.2 degree over its neighbours; the step from code 4 to 5 runs against the trend by 0.05
+degree, within the 0.07 degree by which one code's step moved with its place in the
+transient in an earlier pair of searches. The same search printed 15.2 degrees of AM-PM at
+trim code 4 (ampm_untrimmed). The code recorded before, 5, came from a search on the
+first-cut circuit (schematic arrays), and with the drawn main array beside a schematic
+peaking array the steps had stood near 3.8 degrees at every code.
 
 ## Sources
 
