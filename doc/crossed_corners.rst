@@ -14,15 +14,17 @@ The crossings are not part of CI, and the four locked corners stay as they are.
 Running the crossings
 ---------------------
 
-Run ``make crossed`` from the project root. It builds the netlists and the decoder, runs
-``signoff sim crossed/foudra_crossed.toml`` once for each crossing with two benches at a time,
-keeps each crossing's output and log under ``build/crossed/``, and then writes the table of
-the next section into this document with ``scripts/crossed_table.py``. A pass took 8 minutes
-of wall time on a shared machine, with at most 1.5 GB in one simulation. The target exits
-non-zero when any crossing misses a row or fails to run, after the table is written.
+Run ``make crossed`` from the project root; ``make -j3 crossed`` runs three crossings at
+once. It builds the netlists, the decoder and the layout, runs ``signoff sim
+crossed/foudra_crossed.toml`` once for each crossing with two benches at a time, keeps each
+crossing's output, log and exit status under ``build/crossed/``, and then writes the table
+of the next section into this document with ``scripts/crossed_table.py``. The pass below
+(``make -j3 crossed``) took 18 minutes of wall time on this machine, with at most 2.2 GB in
+one simulation (the array testbench with both arrays extracted). The target exits non-zero
+when any crossing misses a row or fails to run, after the table is written.
 
 The configuration ``crossed/foudra_crossed.toml`` holds the crossings, the benches network,
-delay_line, lo_buffer and unit, and copies of their rows. Two rows need a note:
+delay_line, lo_buffer, unit, lo_gate and array, and copies of their rows. Two rows need a note:
 
 - delay_line_lsb binds at tt alone in the sign-off, where the trim code is found, so here it
   is printed and gates nothing.
@@ -32,15 +34,15 @@ delay_line, lo_buffer and unit, and copies of their rows. Two rows need a note:
 Results
 -------
 
-The run below used the first-cut design, with the leaf cells, the array and the output
-network as they stand in the whole circuit at first cut. Every figure comes from the
-schematic netlists with estimated wire loads, not from an extracted layout.
+The run below used the present design: the LO buffer whose non-overlap follows gate
+delays, the compensation capacitors in every unit, the peaking LO gate, the recorded trim
+code 3, and in the array testbench the drawn array, from its extraction, for both arrays.
 
 .. crossed-table-begin
 
 .. This table is written by scripts/crossed_table.py. Edit the text around it.
 
-The table below comes from ``make crossed``, run on 2026-12-20 (UTC) on the schematic netlists of the blocks, with no extracted layout.
+The table below comes from ``make crossed``, run on 2026-12-21 (UTC) on the schematic netlists of the blocks, and on the extracted layout of foudra_main_array (capacitance only) in every bench that holds it.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -113,83 +115,83 @@ The table below comes from ``make crossed``, run on 2026-12-20 (UTC) on the sche
    * - delay_line_max (delay_line.delay_max_ps)
      - at most 300 ps
      - 242.4, met
-     - 176.2, met
+     - 176.3, met
      - 242.4, met
-     - 233.1, met
+     - 233.2, met
      - 127.3, met
-     - 135, met
+     - 134.9, met
    * - delay_line_monotonic (delay_line.lsb_min_ps)
      - at least 1 ps
      - 3.779, met
-     - 3.744, met
+     - 3.742, met
      - 3.779, met
      - 4.745, met
-     - 2.399, met
+     - 2.397, met
      - 2.926, met
    * - delay_line_lsb (delay_line.lsb_max_ps)
      - at most 8 ps
      - 11.73, missed (printed only)
-     - 7.799, met (printed only)
+     - 7.798, met (printed only)
      - 11.73, missed (printed only)
-     - 9.761, missed (printed only)
+     - 9.76, missed (printed only)
      - 7.037, met (printed only)
-     - 6.556, met (printed only)
+     - 6.554, met (printed only)
    * - delay_line_duty_low (delay_line.duty_min_pct)
      - at least 48 %
-     - 49.9, met
-     - 49.87, met
-     - 49.9, met
-     - 48.85, met
+     - 49.88, met
+     - 49.86, met
+     - 49.88, met
+     - 48.84, met
      - 50.58, met
-     - 50.49, met
+     - 50.48, met
    * - delay_line_duty_high (delay_line.duty_max_pct)
      - at most 52 %
-     - 51.56, met
-     - 49.92, met
-     - 51.56, met
-     - 49.38, met
-     - 51, met
+     - 51.54, met
+     - 49.91, met
+     - 51.54, met
+     - 49.37, met
+     - 50.99, met
      - 50.59, met
    * - delay_line_swing (delay_line.swing_pct)
      - at least 90 %
-     - 99.88, met
-     - 99.94, met
-     - 99.88, met
+     - 99.85, met
+     - 99.95, met
+     - 99.85, met
      - 99.78, met
      - 100, met
      - 99.99, met
    * - antiphase_skew (lo_buffer.antiphase_skew_ps)
      - at most 5 ps
-     - 14.27, **missed**
-     - 6.007, **missed**
-     - 14.27, **missed**
-     - 10.62, **missed**
-     - 5.864, **missed**
-     - 4.06, met
+     - 7.737, **missed**
+     - 4.814, met
+     - 7.737, **missed**
+     - 6.162, **missed**
+     - 2.404, met
+     - 3.919, met
    * - enable_delay_change (lo_buffer.enable_delay_change_ps)
      - at most 2 ps
-     - 0.617, met
-     - 0.032, met
-     - 0.349, met
-     - 0.1, met
-     - 0.078, met
-     - 0.154, met
+     - 24.79, **missed**
+     - 8.566, **missed**
+     - 13.61, **missed**
+     - 10.75, **missed**
+     - 12.92, **missed**
+     - 12.02, **missed**
    * - nonoverlap_min (unit.nonoverlap_min_ps)
      - at least 10 ps
-     - 58.05, met
-     - 8.52, **missed**
-     - 42.74, met
-     - 10.86, met
-     - 30.36, met
-     - 15.68, met
+     - 63.76, met
+     - 25.5, met
+     - 62.72, met
+     - 43.72, met
+     - 16.71, met
+     - 9.022, **missed**
    * - nonoverlap_max (unit.nonoverlap_max_ps)
      - at most 60 ps
-     - 70.2, **missed**
-     - 22.72, met
-     - 49.62, met
-     - 18.74, met
-     - 49.38, met
-     - 34.95, met
+     - 77.25, **missed**
+     - 29.21, met
+     - 74.66, **missed**
+     - 59.43, met
+     - 17.5, met
+     - 13.33, met
    * - switch_resistance (unit.ron_side_ohm)
      - at most 10 ohm
      - 9.475, met
@@ -198,51 +200,140 @@ The table below comes from ``make crossed``, run on 2026-12-20 (UTC) on the sche
      - 9.463, met
      - 6.431, met
      - 6.719, met
+   * - array_ampm_main (array.array_ampm_main_deg)
+     - at most 4 deg
+     - 26.75, **missed**
+     - 9.319, **missed**
+     - 18.36, **missed**
+     - 14.95, **missed**
+     - 8.554, **missed**
+     - 8.439, **missed**
+   * - array_ampm (array.array_ampm_pp_deg)
+     - at most 8 deg
+     - 38.14, **missed**
+     - 12.72, **missed**
+     - 25.73, **missed**
+     - 20.47, **missed**
+     - 11.84, **missed**
+     - 11.64, **missed**
+   * - lo_gate_pulse_min (lo_gate.lo_gate_pulse_min_pct)
+     - at least 90 %
+     - 99.23, met
+     - 99.38, met
+     - 99.23, met
+     - 98.95, met
+     - 99.54, met
+     - 99.84, met
+   * - lo_gate_runts (lo_gate.lo_gate_runts)
+     - at most 0 edges
+     - 0, met
+     - 0, met
+     - 0, met
+     - 0, met
+     - 0, met
+     - 0, met
+   * - lo_gate_stray_pulses (lo_gate.lo_gate_stray_pulses)
+     - at most 0 pulses
+     - 0, met
+     - 0, met
+     - 0, met
+     - 0, met
+     - 0, met
+     - 0, met
+   * - lo_gate_pulses (lo_gate.lo_gate_pulses_min)
+     - at least 7 pulses
+     - 7, met
+     - 7, met
+     - 7, met
+     - 7, met
+     - 7, met
+     - 7, met
+   * - lo_gate_duty_change (lo_gate.lo_gate_duty_change_pct)
+     - -1 to 1 %
+     - 0.383, met
+     - -0.2954, met
+     - 0.383, met
+     - -0.5204, met
+     - 0.2386, met
+     - -0.04662, met
+   * - lo_gate_delay (lo_gate.lo_gate_delay_ps)
+     - at most 150 ps
+     - 109.5, met
+     - 81.63, met
+     - 109.5, met
+     - 107.4, met
+     - 57.09, met
+     - 62.43, met
+   * - lo_gate_input_cap (lo_gate.lo_gate_input_cap_ff)
+     - at most 30 fF
+     - 16.96, met
+     - 19.26, met
+     - 16.96, met
+     - 18.14, met
+     - 18.94, met
+     - 19.9, met
+   * - lo_gate_stopped_current (lo_gate.lo_gate_stopped_current_na)
+     - at most 1000 nA
+     - 44.94, met
+     - 363.6, met
+     - 44.94, met
+     - 66.87, met
+     - 32.87, met
+     - 722.2, met
+   * - lo_gate_stopped_level (lo_gate.lo_gate_stopped_level_mv)
+     - at most 50 mV
+     - 2.677, met
+     - 3.899, met
+     - 2.677, met
+     - 3.279, met
+     - 2.589, met
+     - 4.774, met
 
 .. crossed-table-end
 
 What failed
 -----------
 
-Three rows missed at one or more crossings.
+Five rows of the project's own missed at one or more crossings. All but one miss at the
+sign-off corners too and stand in the list of open items with their reasons.
 
-nonoverlap_min misses at fast_hot_lowvdd (ff, 1.62 V, 85 C, low-value passives) with
-8.5 ps against at least 10 ps. Both sides miss on the falling output edge (8.5 and 8.7 ps),
-while the rising edge keeps 21 to 23 ps. At the sign-off corner ff_cold the same row gave
-17.6 ps (Foudra, section Results), so the shortest non-overlap is not at ff_cold. The dead
-time follows the high-value poly resistor in the LO buffer's split outputs and shortens with
-temperature: ss_rclow_hot (slow transistors, low-value passives, 85 C) keeps only 10.9 ps,
-while ff_rchigh_hot (fast transistors, high-value passives, 85 C) keeps 15.7 ps. The
-margin against shoot-through that the row sets is not held at this crossing. The non-overlap that is local to each totem
-pole, which the architecture plans for AM-PM, would take the resistor out of this path, and
-the crossing must be run again once it lands.
+nonoverlap_min misses at ff_rchigh_hot (ff, 1.98 V, 85 C, high-value passives) with 9.0 ps
+against at least 10 ps, on the falling output edge (9.0 and 9.3 ps; the rising edge keeps
+13.1 to 13.3 ps). The sign-off corner ff_cold gives 17.4 ps at -40 C. The non-overlap now
+follows gate delays, and at 85 C and the high supply the switch thresholds fall, so the
+window between the two thresholds shortens. The same case at the fast corner's own
+passives (ff_cold at 85 C, ``signoff sim signoff/foudra.toml unit --corner ff_cold --at
+temp=85``) gave 10.25 ps, so it is kept as the row nonoverlap_min_hot of the sign-off,
+which holds it with 0.25 ps to spare. The high-value passives, which the row's corner
+cannot set, take the last 1.2 ps; that case stands in the list of open items. The
+first-cut design missed the same row at fast_hot_lowvdd (8.5 ps), which now keeps 25.5 ps.
 
-nonoverlap_max misses at slow_cold with 70.2 ps against at most 60 ps, as it does at the
-sign-off corner ss_cold, whose settings are the same. With low-value passives at the same
-process, supply and temperature (ss_rclow_cold) it gives 49.6 ps and is met, which again
-points at the poly resistor.
+nonoverlap_max misses at slow_cold (77.2 ps) and ss_rclow_cold (74.7 ps) against at most
+60 ps, as at the sign-off corner ss_cold.
 
-antiphase_skew misses at five of the six crossings, from 5.9 ps (ff_rchigh_cold) to
-14.3 ps (slow_cold and ss_rclow_cold), and is met only at ff_rchigh_hot (4.1 ps). It misses
-at every sign-off corner too and stands in the list of open items. The skew does not move
-with the passives at ss and -40 C (14.27 ps with high and with low values), so it is set by
-the transistors of the phase split.
+antiphase_skew misses at the three slow crossings (7.7 ps at ss and -40 C with either set
+of passives, 6.2 ps at ss_rclow_hot) and is met at the fast ones (2.4 to 4.8 ps), as at the
+sign-off corners.
+
+enable_delay_change misses at every crossing (8.6 to 24.8 ps against 2 ps): it measures the
+compensation capacitors that every enabled unit switches onto its rails on purpose.
+
+array_ampm_main and array_ampm miss at every crossing, from 8.4 and 11.6 degrees at the
+fast crossings to 26.8 and 38.1 degrees at slow_cold, as at the sign-off corners. With low-
+value passives at ss the AM-PM is lower (18.4 and 25.7 degrees at ss_rclow_cold): the unit
+capacitors are smaller against the same switches.
 
 The printed row delay_line_lsb reaches 11.7 ps at ss and -40 C with either set of passives,
 and 9.8 ps at ss_rclow_hot, against its limit of 8 ps at tt. The step of the starved delay
 line follows the transistors and not the passives.
 
-Every other row is met at every crossing. The output network's efficiency stays within
-72.7 to 72.9 %, and its detuning moves with the capacitors alone (8.4 deg with high values,
--21.9 deg with low values).
+Every other row is met at every crossing, the nine LO gate rows among them. The output
+network's efficiency stays within 72.7 to 72.9 %, and its detuning moves with the
+capacitors alone (8.4 deg with high values, -21.9 deg with low values).
 
 What was not run
 ----------------
 
-The pass above ran on the first-cut design. Since then the LO buffer's non-overlap follows
-gate delays instead of the poly resistor, every unit carries the compensation capacitors,
-and the peaking LO gate stands at the head of the peaking path. The crossings have not been
-run on that design. The configuration now holds the array testbench (with the extracted
-main array) and the LO gate's testbench with their rows, and ``make crossed`` runs them
-too. The whole circuit, the trim search and the mismatch samples are not run at the
-crossings.
+The whole circuit, the trim search and the mismatch samples are not run at the crossings.
+The unit and LO buffer testbenches load their blocks with the schematic array
+(``foudra_array``, wire loads estimated from the extraction), not with the drawn one.

@@ -144,11 +144,18 @@ def build_table(config, out, command):
     started = datetime.datetime.fromtimestamp(min(times), datetime.timezone.utc)
     # A bench that holds no library cell reads "configured" in place of a view
     view = " and ".join(sorted(views - {"configured"})) or "configured"
+    # A cell with a layout is simulated from its extraction wherever a bench holds it
+    drawn = [cell["name"] for cell in settings.get("cell", []) if "layout" in cell]
+    if drawn:
+        layouts = (f", and on the extracted layout of {', '.join(drawn)} (capacitance only) "
+                   "in every bench that holds it.")
+    else:
+        layouts = ", with no extracted layout."
     text = [
         ".. This table is written by scripts/crossed_table.py. Edit the text around it.",
         "",
         f"The table below comes from ``{command}``, run on {started:%Y-%m-%d} (UTC) on the "
-        f"{view} netlists of the blocks, with no extracted layout.",
+        f"{view} netlists of the blocks{layouts}",
         "",
     ]
     text += corner_table(corners) + [""]
