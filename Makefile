@@ -29,19 +29,20 @@ test:
 	python3 -m pytest -v tests
 
 # Every configuration in signoff/: the drawn main array first, then the whole macro.
-# A whole-circuit run with the extracted main array holds about 2.7 GB, so six run at
+# A whole-circuit run with both arrays extracted holds about 2.9 GB, so six run at
 # once to stay inside the machine's memory.
 signoff: all
 	signoff run signoff/foudra_main_array.toml
 	signoff run -j 6 signoff/foudra.toml
 
-# The nominal circuit alone: one run of about 2 GB
+# The nominal circuit alone: one run of about 2.9 GB
 whole: all
 	signoff sim signoff/foudra.toml whole --corner tt --samples 0
 
-# The six mismatch samples of the inl row, and the nominal run: seven runs of about 2 GB each
+# The six mismatch samples of the inl row, and the nominal run: seven runs of about 2.9 GB
+# each, six at once to stay inside the machine's memory
 mismatch: all
-	signoff sim signoff/foudra.toml whole --corner tt -j 7
+	signoff sim signoff/foudra.toml whole --corner tt -j 6
 
 clean:
 	rm -rf build

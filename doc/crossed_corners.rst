@@ -319,9 +319,12 @@ enable_delay_change misses at every crossing (8.6 to 24.8 ps against 2 ps): it m
 compensation capacitors that every enabled unit switches onto its rails on purpose.
 
 array_ampm_main and array_ampm miss at every crossing, from 8.4 and 11.6 degrees at the
-fast crossings to 26.8 and 38.1 degrees at slow_cold, as at the sign-off corners. With low-
-value passives at ss the AM-PM is lower (18.4 and 25.7 degrees at ss_rclow_cold): the unit
-capacitors are smaller against the same switches.
+fast crossings to 26.8 and 38.1 degrees at slow_cold, as at the sign-off corners other
+than ff_cold, where the CI run gave 6.2 and 7.5 degrees (array_ampm met). The passives move
+the AM-PM: with low-value passives at ss it is lower (18.4 and 25.7 degrees at
+ss_rclow_cold), and with high-value passives at ff it is higher (8.6 and 11.8 degrees at
+ff_rchigh_cold against 6.2 and 7.5 at ff_cold), because the unit capacitors grow against the
+same switches.
 
 The printed row delay_line_lsb reaches 11.7 ps at ss and -40 C with either set of passives,
 and 9.8 ps at ss_rclow_hot, against its limit of 8 ps at tt. The step of the starved delay

@@ -437,7 +437,11 @@ trim code 5) gave:
 
 The two halves now add in phase (code 62 at ss_cold rose from 9.7 to 12.6 dBm), which
 is kept. The main half and the efficiency at code 31 did not move, because they belong to
-the drawn unit alone.
+the drawn unit alone. ``make trim`` on this circuit then recorded code 3, and the CI run
+(whole testbench, both arrays extracted, trim code 3) gave AM-PM 15.3, 38.1, 30.6 and 7.8
+degrees, 12.65 dBm at ss_cold and 12.24 at ss_hot, efficiency at code 62 of 28.3, 23.5,
+21.3 and 30.1 %, at code 31 of 18.5, 16.4, 14.6 and 19.9 %, 15 rising steps at every
+corner, and INL 0.64 to 0.79 LSB over the six mismatch samples at tt.
 
 Drawn units' inner wiring
 -------------------------
@@ -461,3 +465,18 @@ where every inner net crosses from one group to the other; and the compensation
 capacitors' switches under their capacitors. It is not drawn yet, so the rows that the
 wiring sets (efficiency_full, efficiency_backoff, pout at the slow corners, ampm) stay
 open.
+
+Non-overlap at 85 C and the high supply
+---------------------------------------
+
+The crossed corners (Crossed corners, "What failed") found the shortest non-overlap at ff,
+1.98 V and 85 C with high-value passives: 9.0 ps on the falling output edge against at least
+10 ps, where the sign-off corner ff_cold (-40 C) gives 17.4 ps. The non-overlap follows gate
+delays, and the window between the NMOS threshold and vdd less the PMOS threshold narrows
+as both thresholds fall with temperature. At the fast corner's own low-value passives the
+same case gives 10.25 ps, which the row nonoverlap_min_hot now holds in the sign-off. A
+longer delayed copy in the LO buffer would lengthen the non-overlap at ss_cold too, where
+nonoverlap_max already misses (77.2 ps against 60), so the case is not mended yet; the
+non-overlap needs a spread over the corners of less than the present factor of eight
+(9.0 to 77.2 ps), which a delay that tracks the thresholds rather than the gate delays would
+give.

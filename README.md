@@ -11,7 +11,7 @@ efficiency peaks again at code 31 (6 dB back-off, main array full, peaking array
 ```
                           trim[2:0]
                               |
-lo_in --+--> LO gate --> delay line (trimmed) --> LO buffer ==4==> peaking array (31 units) --peak_p, peak_m--+
+lo_in --+--> LO gate --> delay line (trimmed) --> LO buffer ==4==> peaking array (31 units, drawn) --peak_p, peak_m--+
 (50 ohm)|     ^ peak_run                                             ^ peak_en[8:0]                           |
         +--> LO gate --> delay line (code 4)  --> LO buffer ==4==> main array (31 units, drawn) --main_p, main_m--+--> output network --> out (50 ohm)
               (held running)                                         ^ main_en[8:0]         T1: main_p to peak_m
@@ -23,34 +23,34 @@ The peaking LO path stops while the peaking array is idle (codes 0 to 31): the d
 registers peak_run with the enables, and a clock gate at the head of the peaking path
 passes whole LO pulses only. The main path has an identical gate held running, so both
 paths keep one delay. Every enabled unit also switches a small MIM capacitor onto each
-drive rail of its array, so the rail edges slow by a fixed amount per code. This cancels
+drive rail of its array, so the rail edges slow by a fixed amount per code. This cancels part of
 the earlier plate edges of the higher codes, which are the main source of AM-PM.
 
 ## Results
 
 Every figure below comes from one `signoff run` of `signoff/foudra.toml` (`.ci/run` on a
-clean clone, 2026-12-21). That run ended in SIGNOFF FAIL only because the rows function
-and trim_recorded were not yet in `signoff/pending`; both are listed now. The transistor rows of the specification come from
-the whole circuit with the extracted main array (capacitance only) and every other block
-as transistors from its schematic, with the decoder as kit standard cells. The block rows
-come from each block's schematic, except the array rows, which hold the extracted main
-array. The drawn array's own configuration (`signoff/foudra_main_array.toml`) passed in the
-same run: no DRC error in either deck, LVS matched, and a switch resistance of 9.48 ohm at
-ss_cold against 10 (extracted layout).
+clean clone of this design, 2026-12-21, 79 minutes), which ended in SIGNOFF OPEN: every
+row that failed stands in `signoff/pending`. The transistor rows of the specification come
+from the whole circuit with the drawn array, extracted (capacitance only), as both the main
+and the peaking array, every other block as transistors from its schematic, and the decoder
+as kit standard cells. The block rows come from each block's schematic, except the array
+rows, which hold the extracted array for both arrays. The drawn array's own configuration
+(`signoff/foudra_main_array.toml`) passed in the same run: no DRC error in either deck, LVS
+matched, and a switch resistance of 9.48 ohm at ss_cold against 10 (extracted layout).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| pout: output power at code 62 | at least 13 dBm | 14.23 | 9.71 | 10.09 | 16.14 | missed, open |
-| efficiency_full: efficiency at code 62 | at least 30 % | 26.4 | 15.0 | 15.6 | 30.7 | missed, open |
-| efficiency_backoff: efficiency at code 31 | at least 22 % | 18.2 | 16.3 | 14.4 | 19.1 | missed, open |
-| efficiency_backoff_stretch | at least 28 % at tt | 18.2 | | | | missed (stretch) |
-| supply_power: supply power at code 62 | at most 120 mW at tt | 100.5 | | | | met |
-| inl: static AM-AM INL, 6 mismatch samples at tt | at most 1 LSB | 4.17 (samples 3.89 to 4.17) | | | | missed, open |
-| inl_corners: INL at each corner, nominal (own, stretch) | at most 1 LSB | 4.08 | 15.65 | 11.54 | 1.46 | missed (stretch) |
-| ampm: AM-PM peak to peak, trim code held | at most 8 deg | 31.8 | 55.6 | 52.6 | 20.0 | missed, open |
-| ampm_untrimmed: AM-PM at trim code 4 | printed | 30.8 | | | | printed |
+| pout: output power at code 62 | at least 13 dBm | 15.13 | 12.65 | 12.24 | 16.53 | missed, open |
+| efficiency_full: efficiency at code 62 | at least 30 % | 28.3 | 23.5 | 21.3 | 30.1 | missed, open |
+| efficiency_backoff: efficiency at code 31 | at least 22 % | 18.5 | 16.4 | 14.6 | 19.9 | missed, open |
+| efficiency_backoff_stretch | at least 28 % at tt | 18.5 | | | | missed (stretch) |
+| supply_power: supply power at code 62 | at most 120 mW at tt | 115.0 | | | | met |
+| inl: static AM-AM INL, 6 mismatch samples at tt | at most 1 LSB | 0.79 (samples 0.64 to 0.79) | | | | met |
+| inl_corners: INL at each corner, nominal (own, stretch) | at most 1 LSB | 0.74 | 2.26 | 2.25 | 0.68 | missed (stretch) |
+| ampm: AM-PM peak to peak, trim code held | at most 8 deg | 15.3 | 38.1 | 30.6 | 7.8 | missed, open |
+| ampm_untrimmed: AM-PM at trim code 4 | printed | 15.3 | | | | printed |
 | function_typical: rising steps at tt | at least 15 | 15 | | | | met |
-| function: rising steps | at least 15 | 15 | 12 | 12 | 15 | missed, open |
+| function: rising steps | at least 15 | 15 | 15 | 15 | 15 | met |
 | model_agreement, evm, decoder rows | | | | | | not built |
 
 The project's own rows from the same run:
@@ -73,23 +73,24 @@ The project's own rows from the same run:
 | lo_gate_stopped_current | at most 1000 nA | 47.6 | 44.9 | 66.9 | 32.9 | met |
 | lo_gate_pulses, lo_gate_input_cap, lo_gate_stopped_level | at least 7, at most 30 fF, at most 50 mV | 7, 18.6, 2.9 | 7, 17.0, 2.7 | 7, 18.1, 3.3 | 7, 18.9, 2.6 | met |
 | nonoverlap_min | at least 10 ps | 28.9 | 63.8 | 45.0 | 17.4 | met |
+| nonoverlap_min_hot: ff_cold at 85 C | at least 10 ps | | | | 10.25 | met |
 | nonoverlap_max | at most 60 ps | 33.0 | 77.2 | 60.1 | 18.2 | missed, open |
 | switch_resistance | at most 10 ohm | 7.70 | 9.48 | 9.46 | 6.43 | met |
-| array_ampm_main | at most 4 deg | 9.7 | 25.3 | 20.3 | 5.5 | missed, open |
-| array_ampm | at most 8 deg | 31.8 | 55.5 | 52.4 | 19.9 | missed, open |
-| trim_recorded | 0 at tt | -1 (steps 3.71, 3.92, 3.83 deg at codes 4, 5, 6) | | | | missed, open |
+| array_ampm_main | at most 4 deg | 10.6 | 26.8 | 21.4 | 6.2 | missed, open |
+| array_ampm | at most 8 deg | 15.2 | 38.1 | 30.4 | 7.5 | missed, open |
+| trim_recorded | 0 at tt | 0 (steps -0.25, +0.01, +0.42 deg at codes 2, 3, 4) | | | | met |
 
 The planted faults: the LO buffer's split outputs swapped fails nonoverlap_min, and the
-main array's bottom-plate vias left out fails LVS in the drawn array's configuration.
+drawn array's bottom-plate vias left out fails LVS in its own configuration.
 
-The whole circuit does its job at every corner, but with the drawn main array it misses
-most of its power, efficiency and linearity rows. The drawn units carry 12 to 15 fF of
-their own wiring on each inner node, which the schematic peaking array does not, so the
-main array lags the peaking array far beyond the trim range and the two add out of phase
-above code 31. On schematic arrays with the extracted wire loads, the array testbench gave
-11.8 degrees of AM-PM at tt and 23.8 at ss_cold with 21.9 % at code 31 at ss_hot. Each row
-that is not met stands in `signoff/pending` with its reason, and the Design failures
-document records every attempt with its figures.
+The whole circuit does its job at every corner (15 rising steps), meets INL under mismatch
+and the supply power, and meets AM-PM and full-power efficiency at ff_cold only. It misses
+the power at the slow corners, both efficiency rows and AM-PM. The cause is the drawn unit:
+each unit side carries about 90 fF of its own wiring on the nets that switch every LO
+period, which costs about 16 mW an array at full power and weakens the AM-PM compensation
+(Main array layout, "Inner nodes of a unit"). The next step is a unit floorplan that takes
+that wiring out. Each row that is not met stands in `signoff/pending` with its reason, and
+the Design failures document records every attempt with its figures.
 
 ## Getting started
 
@@ -109,10 +110,10 @@ Other targets:
 
 | Command | What it does |
 |---|---|
-| `make mismatch` | the whole circuit at tt with the 6 mismatch samples of the inl row and the nominal run (7 runs, about 19 GB) |
+| `make mismatch` | the whole circuit at tt with the 6 mismatch samples of the inl row and the nominal run (7 runs of about 2.9 GB, six at once) |
 | `make trim` | the full trim search at tt, which writes the best code into `params/trim.spice` |
 | `make crossed` | the short testbenches at the crossed corners, and the table in `doc/crossed_corners.rst` |
-| `make layout` | draws the main array in Magic (`build/layout/foudra_main_array.gds`) |
+| `make layout` | draws the array in Magic (`build/layout/foudra_main_array.gds`), which serves as the main and the peaking array |
 
 ## Sign-off
 
@@ -127,8 +128,8 @@ edit.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| `signoff/foudra_main_array.toml` | analog | the drawn main array: DRC in both decks, LVS, capacitance extraction, its switch resistance, the layout fault |
-| `signoff/foudra.toml` | models | every row of the specification and the project's own rows, on the whole circuit with the extracted main array and the other blocks as schematics |
+| `signoff/foudra_main_array.toml` | analog | the drawn array: DRC in both decks, LVS, capacitance extraction, its switch resistance, the layout fault |
+| `signoff/foudra.toml` | models | every row of the specification and the project's own rows, on the whole circuit with the extracted drawn array as both the main and the peaking array and the other blocks as schematics |
 
 The corners are:
 
@@ -148,8 +149,8 @@ The corners are:
 | lo_buffer | `benches/lo_buffer.sp` | true and complement skew, drive edges with all enables low and high |
 | lo_gate | `benches/lo_gate.sp` | whole pulses at every start and stop of the peaking LO gate, duty, delay, stopped current |
 | unit | `benches/unit.sp` | non-overlap at the switch gates, switch on-resistance |
-| array | `benches/array.sp` | both LO paths, the drawn main array, the peaking array and the output network with static codes 3, 17, 31 and 62: output phase per code, plate and gate timing of main unit 30 |
-| main_array | `benches/main_array.sp` | switch resistance of the drawn main array alone (its own configuration) |
+| array | `benches/array.sp` | both LO paths, both arrays (the extracted drawn array) and the output network with static codes 3, 17, 31 and 62: output phase per code, plate and gate timing of main unit 30 |
+| main_array | `benches/main_array.sp` | switch resistance of the drawn array alone (its own configuration) |
 | whole | `benches/whole.sp` | the whole circuit through 16 codes: power, efficiency, INL, AM-PM |
 | trim | `scripts/trim.py` | the phase step from code 31 to code 35 at the recorded trim code and its neighbours, and the untrimmed AM-PM |
 
@@ -163,10 +164,14 @@ that a shorter window would have to show. The decoder runs as kit standard cells
 transistor level on its own supply, with kit buffers driving the enable buses, so the
 efficiency counts the LO gates, LO buffers, delay lines and arrays only.
 
-With the extracted main array a whole-circuit run holds about 2.7 GB (peak resident size of
-ngspice, read from the process table during a run at tt). In the CI run above, with six
-runs at once, each whole-circuit run took 24 to 30 minutes of wall time. The first cut, on schematic arrays with 50 fF rail estimates,
-took 12 minutes and 1.9 GB. `make signoff` therefore runs six simulations at once. In the CI run above the trim bench (26 code windows in one transient) was the longest single run (45 minutes of wall time), and `.ci/run` took 77 minutes on 8 cores, over the 45-minute aim.
+With both arrays extracted a whole-circuit run holds 2.94 GB (peak resident size from
+`/usr/bin/time`), and took 26 to 32 minutes of wall time with five runs at once on this
+machine (four whole-circuit runs and the trim search). The first cut, on schematic arrays
+with 50 fF rail estimates, took 12 minutes and 1.9 GB alone. `make signoff` therefore runs
+six simulations at once. In the CI run above the whole-circuit runs took 27 to 30 minutes
+each in two waves, the trim bench (26 code windows in one transient) started after the
+first wave and took 47 minutes, and `.ci/run` took 79 minutes on 8 cores, over the 45-minute
+aim.
 
 ## Trim
 
@@ -194,8 +199,8 @@ peaking array the steps had stood near 3.8 degrees at every code.
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: `foudra_lo_gate`, `foudra_delay_line`, `foudra_lo_buffer`, `foudra_unit` |
-| `spice/` | levels above: `foudra_array` (schematic, with wire loads from the extraction), `foudra_main_array` (the drawn array's schematic), `foudra_core`, `foudra_output_network` |
-| `layout/foudra_main_array.tcl` | the main array, drawn common-centroid by a Magic script with the kit's device generators |
+| `spice/` | levels above: `foudra_array` (schematic, with wire loads from the extraction, the load in the unit and LO buffer testbenches), `foudra_main_array` (the drawn array's schematic), `foudra_core`, `foudra_output_network` |
+| `layout/foudra_main_array.tcl` | the array (main and peaking), drawn common-centroid by a Magic script with the kit's device generators |
 | `rtl/foudra_decoder.sv` | the ACW decoder |
 | `synth/`, `scripts/yosys_to_spice.py` | decoder synthesis to sky130_fd_sc_hd and its SPICE netlist |
 | `params/trim.spice` | the trim code that the testbenches hold, written by `make trim` |
