@@ -28,7 +28,7 @@ check: test signoff
 test:
 	python3 -m pytest -v tests
 
-# Every configuration in signoff/: the drawn main array first, then the whole macro.
+# Every configuration in signoff/: the drawn array first, then the whole macro.
 # A whole-circuit run with both arrays extracted holds about 2.9 GB, so six run at
 # once to stay inside the machine's memory.
 signoff: all
@@ -111,6 +111,31 @@ $(CROSSINGS:%=crossing-%): crossing-%: all
 	signoff sim $(CROSSED_CONFIG) $$($(CROSSED_LIST) bench) --corner $* --samples 0 -j $(CROSSED_JOBS) \
 	    --out $(CROSSED_OUT)/$* > $(CROSSED_OUT)/$*.log 2>&1; echo $$? > $(CROSSED_OUT)/$*.status
 	@cat $(CROSSED_OUT)/$*.log
+
+# Wiring study
+# Outside CI. The array testbench at the four corners on schematic arrays whose units
+# carry the inner wiring of each variant, as capacitance to vss on each inner net in fF:
+# drawn is the extraction of the drawn unit (unit 30, side p), compact a floorplan with
+# each driver next to the device that it drives. signoff sim exits 1 on a missed row,
+# which the study expects, so the target goes on to the next variant.
+
+WIRING_VARIANTS := drawn compact
+WIRING_drawn := pa=14.9 na=14.1 pg=15.5 ng=12.2 bot=18.9 px=5.3 nx=5.5 cp=6.4 cn=6.0
+WIRING_compact := pa=4 na=4 pg=5 ng=4 bot=10 px=1.5 nx=1.5 cp=1.5 cn=1.5
+
+.PHONY: wiring $(WIRING_VARIANTS:%=wiring-%)
+wiring: $(WIRING_VARIANTS:%=wiring-%)
+
+build/wiring/foudra_main_array.spice: spice/foudra_array.spice
+	@mkdir -p build/wiring
+	sed 's/\bfoudra_array\b/foudra_main_array/' $< > $@
+
+$(WIRING_VARIANTS:%=wiring-%): wiring-%: netlists build/wiring/foudra_main_array.spice
+	@mkdir -p build/wiring/$*
+	cp $(NETLISTS) build/wiring/$*/
+	python3 scripts/add_wiring.py build/xschem/foudra_unit.spice build/wiring/$*/foudra_unit.spice $(WIRING_$*)
+	signoff sim studies/wiring.toml array --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 4 \
+	    -D variant=$* --out build/wiring/$*/run || echo "signoff sim reported a missed row or a failed run"
 
 # Main array layout
 # Magic runs in a fresh folder of its own, because it would read a stale .mag there in

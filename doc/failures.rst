@@ -450,14 +450,57 @@ The extraction gives each unit side about 90 fF of wiring on the nets that switc
 LO period (pa, na, pg and ng 12 to 16 fF each, the bottom plate 19 fF, px, nx, cp and cn
 5 to 6 fF each; Main array layout, "Inner nodes of a unit"). At 1.8 V and 900 MHz that is
 about 16 mW for one array with every unit on, which is why the efficiency at code 31
-falls from 21.9 % (schematic arrays, attempt 9) to 14.7 % at ss_hot. The wiring on cp and
-cn also cuts the compensation step to about 0.9 fF a unit, so the main half on the drawn
-arrays is close to the uncompensated first cut's.
+falls from 21.9 % (schematic arrays, attempt 9) to 14.7 % at ss_hot. By the extracted
+capacitances, the wiring on cp and cn also cuts the compensation step from 2.9 fF to about
+0.9 fF a unit (an idle unit's capacitor still loads its rail through that wiring), which
+weakens the compensation on the drawn arrays.
 
 Attempt 12: the track pitch of the unit's channels widened from 0.6 to 1.0 um (unit 8 um
 higher). The extraction changed by under 1 fF a net (pa 14.9 to 14.1 fF, na 14.1 to 13.2,
 pg 15.5 to 15.6, ng 12.2 to 13.0), so the wiring is mostly the stubs' and tracks'
 capacitance to the rails and the substrate, not track to track. Not kept.
+
+The wiring study (``make wiring``: the array testbench, trim code 3, on schematic arrays
+with the extraction's rail, top-plate and enable loads, whose units carry the given inner
+wiring as capacitance to vss) measured what the wiring costs and what less of it would
+give. The variant drawn takes the extracted figures above; compact takes 4 fF on pa, na
+and ng, 5 fF on pg, 10 fF on the bottom plate and 1.5 fF on px, nx, cp and cn, which a
+floorplan with each driver beside the device that it drives might reach. Figures at tt,
+ss_cold, ss_hot and ff_cold:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure (array testbench)
+     - extracted arrays (CI run)
+     - wiring study, drawn
+     - wiring study, compact
+   * - efficiency at code 31 (%)
+     - 18.5, 16.5, 14.7, 20.1
+     - 18.5, 16.7, 14.9, 18.8
+     - 22.5, 21.1, 19.5, 22.7
+   * - efficiency at code 62 (%)
+     - 28.4, 23.5, 21.4, 30.3
+     - 27.7, 22.9, 20.7, 28.2
+     - 32.3, 28.7, 27.5, 32.7
+   * - output power at code 62 (dBm)
+     - 15.1, 12.7, 12.3, 16.6
+     - 15.3, 12.7, 12.3, 16.4
+     - 15.4, 13.3, 13.3, 16.5
+   * - AM-PM, codes 3 to 62 (deg)
+     - 15.2, 38.1, 30.4, 7.5
+     - 16.4, 44.4, 36.3, 6.5
+     - 11.4, 26.8, 23.8, 4.1
+
+The first column comes from the array testbench of the CI run (trim code 3). The drawn
+variant reproduces its power and efficiency within about 2 points and its AM-PM within
+about 6 degrees, so capacitance to vss on the inner nets stands in for the wiring well
+enough to size by. With the compact wiring the output power is met at every
+corner, but the efficiency still misses at the slow corners, by 1.3 to 2.5 points at
+code 62 and 0.9 to 2.5 points at code 31, and the AM-PM at ss_cold is still 26.8
+degrees. A compact unit alone therefore does not close these rows: the drive rails (about
+0.35 pF each) and the compensation must be weighed again with it.
 
 The fix is a unit floorplan with each inverter's PMOS and NMOS stacked and next to the
 device that it drives, rather than one row of seven PMOS devices beside nine NMOS devices,

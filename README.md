@@ -113,6 +113,7 @@ Other targets:
 | `make mismatch` | the whole circuit at tt with the 6 mismatch samples of the inl row and the nominal run (7 runs of about 2.9 GB, six at once) |
 | `make trim` | the full trim search at tt, which writes the best code into `params/trim.spice` |
 | `make crossed` | the short testbenches at the crossed corners, and the table in `doc/crossed_corners.rst` |
+| `make wiring` | the wiring study: the array testbench at the four corners on schematic arrays whose units carry the drawn unit's inner wiring, or that of a compact floorplan (`studies/wiring.toml`) |
 | `make layout` | draws the array in Magic (`build/layout/foudra_main_array.gds`), which serves as the main and the peaking array |
 
 ## Sign-off
@@ -203,6 +204,7 @@ peaking array the steps had stood near 3.8 degrees at every code.
 | `layout/foudra_main_array.tcl` | the array (main and peaking), drawn common-centroid by a Magic script with the kit's device generators |
 | `rtl/foudra_decoder.sv` | the ACW decoder |
 | `synth/`, `scripts/yosys_to_spice.py` | decoder synthesis to sky130_fd_sc_hd and its SPICE netlist |
+| `studies/wiring.toml`, `scripts/add_wiring.py` | the wiring study's configuration and the script that gives the unit's inner nets their wiring |
 | `params/trim.spice` | the trim code that the testbenches hold, written by `make trim` |
 | `scripts/measure.py`, `scripts/trim.py` | the measurements of the whole, array and trim testbenches |
 | `crossed/`, `scripts/crossed_table.py` | the crossed corners, outside CI |
