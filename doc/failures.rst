@@ -392,8 +392,11 @@ Both arrays take the drawn cell
 
 Attempt 11. The peaking array is the same 31 units as the main array, so the whole, trim and
 array testbenches now take the drawn cell, from its extraction, for both, and the two paths
-carry the same wiring. The array testbench (both arrays extracted, codes 3, 17, 31 and 62,
-trim code 5) gave:
+carry the same wiring. The array testbench (codes 3, 17, 31 and 62, trim code 5) gave the
+figures below. The first row comes from the sign-off run with the drawn main array and the
+schematic peaking array (``.ci/run`` on a clean clone, 2026-12-21); the others come from
+``signoff sim signoff/foudra.toml array`` at the four corners with both arrays extracted,
+run on a copy of the project before the change was committed.
 
 .. list-table::
    :header-rows: 1
@@ -446,14 +449,16 @@ corner, and INL 0.64 to 0.79 LSB over the six mismatch samples at tt.
 Drawn units' inner wiring
 -------------------------
 
-The extraction gives each unit side about 90 fF of wiring on the nets that switch every
+The extraction gives each unit side about 99 fF of wiring on the nets that switch every
 LO period (pa, na, pg and ng 12 to 16 fF each, the bottom plate 19 fF, px, nx, cp and cn
-5 to 6 fF each; Main array layout, "Inner nodes of a unit"). At 1.8 V and 900 MHz that is
-about 16 mW for one array with every unit on, which is why the efficiency at code 31
-falls from 21.9 % (schematic arrays, attempt 9) to 14.7 % at ss_hot. By the extracted
-capacitances, the wiring on cp and cn also cuts the compensation step from 2.9 fF to about
-0.9 fF a unit (an idle unit's capacitor still loads its rail through that wiring), which
-weakens the compensation on the drawn arrays.
+5 to 6 fF each; Main array layout, "Inner nodes of a unit"). By hand arithmetic (C V^2 f at
+1.8 V and 900 MHz) that is up to about 18 mW for one array with every unit on. The wiring
+study below puts that wiring on the schematic unit and reproduces the fall of the
+efficiency at code 31 from 21.9 % (schematic arrays, attempt 9) to 14.7 % at ss_hot
+(14.9 % in the study). By hand arithmetic from the extracted capacitances, the wiring on
+cp and cn also cuts the compensation step from 2.9 fF to about 0.9 fF a unit (an idle
+unit's capacitor still loads its rail through that wiring), which weakens the
+compensation on the drawn arrays; no run measured that step alone.
 
 Attempt 12: the track pitch of the unit's channels widened from 0.6 to 1.0 um (unit 8 um
 higher). The extraction changed by under 1 fF a net (pa 14.9 to 14.1 fF, na 14.1 to 13.2,
@@ -522,4 +527,8 @@ longer delayed copy in the LO buffer would lengthen the non-overlap at ss_cold t
 nonoverlap_max already misses (77.2 ps against 60), so the case is not mended yet; the
 non-overlap needs a spread over the corners of less than the present factor of eight
 (9.0 to 77.2 ps), which a delay that tracks the thresholds rather than the gate delays would
-give.
+give. These non-overlap figures come from the unit testbench on the schematic unit. The
+drawn unit's threshold non-overlap is not measured: the array testbench only gives the gate
+midpoints of extracted unit 30, 13.3 ps apart on the rising edge at ff_cold in the CI run,
+so the 0.25 ps margin of nonoverlap_min_hot is not shown on the drawn unit, and the item
+stands in the list of open items.

@@ -189,8 +189,9 @@ whole testbench's mismatch samples draw.
 Inner nodes of a unit
 ---------------------
 
-The same capacitance extraction (``signoff run signoff/foudra_main_array.toml``, net
-names of unit 30) gives each unit side its own wiring, which the unit schematic does not
+The same capacitance extraction (``signoff run signoff/foudra_main_array.toml`` on
+2026-12-21, extracted layout; net names of unit 30, the sum of every capacitor that
+touches the net) gives each unit side its own wiring, which the unit schematic does not
 carry:
 
 ==================  ==========  ==========================================================
@@ -205,15 +206,18 @@ px, nx              5.3, 5.5    vss, pg, ng
 cp, cn              6.4, 6.0    vss 2.9, 2.8
 ==================  ==========  ==========================================================
 
-That is about 90 fF a unit side that switches each LO period, more than the 71 fF unit
-capacitor. At 1.8 V and 900 MHz it takes about 0.26 mW a unit side, or 16 mW for the 62
-sides of one array with every unit on, which no schematic run paid. The single device
+That is about 99 fF a unit side that switches each LO period, more than the 71 fF unit
+capacitor. By hand arithmetic (C V^2 f at 1.8 V and 900 MHz, every part counted as if to
+ground, so an upper bound: couplings between nets that move together cost less) it takes
+up to about 0.29 mW a unit side, or 18 mW for the 62 sides of one array with every unit
+on, which no schematic run paid. The single device
 row puts each driver 10 to 20 um from the device that it drives, with the tracks of both
 channels and a crossing on each inner net. A run with the track pitch widened from 0.6 to
 1.0 um changed these figures by less than 1 fF each (Design failures, "Drawn units' inner
 wiring"), so most of it is the stubs and tracks' capacitance to the rails and the
 substrate, not track to track.
 
-The wiring on cp and cn also weakens the compensation: when en is low, each idle unit's
-2.9 fF capacitor still loads its rail through 6 fF of wiring to ground (about 2 fF in
-series), so enabling a unit adds only about 0.9 fF to the rail instead of 2.9 fF.
+The wiring on cp and cn also weakens the compensation. By hand arithmetic: when en is
+low, each idle unit's 2.9 fF capacitor still loads its rail through 6 fF of wiring to
+ground (about 2 fF in series), so enabling a unit adds only about 0.9 fF to the rail
+instead of 2.9 fF. No run measured this step alone.

@@ -80,15 +80,23 @@ The project's own rows from the same run:
 | array_ampm | at most 8 deg | 15.2 | 38.1 | 30.4 | 7.5 | missed, open |
 | trim_recorded | 0 at tt | 0 (steps -0.25, +0.01, +0.42 deg at codes 2, 3, 4) | | | | met |
 
+The non-overlap rows come from the unit testbench on the schematic unit, and
+nonoverlap_min_hot holds only 0.25 ps of margin there; the drawn unit's threshold
+non-overlap is not measured (open item nonoverlap_drawn).
+
 The planted faults: the LO buffer's split outputs swapped fails nonoverlap_min, and the
 drawn array's bottom-plate vias left out fails LVS in its own configuration.
 
 The whole circuit does its job at every corner (15 rising steps), meets INL under mismatch
 and the supply power, and meets AM-PM and full-power efficiency at ff_cold only. It misses
 the power at the slow corners, both efficiency rows and AM-PM. The cause is the drawn unit:
-each unit side carries about 90 fF of its own wiring on the nets that switch every LO
-period, which costs about 16 mW an array at full power and weakens the AM-PM compensation
-(Main array layout, "Inner nodes of a unit"). The next step is a unit floorplan that takes
+each unit side carries about 99 fF of its own wiring on the nets that switch every LO
+period (capacitance extraction of the drawn array), which by hand arithmetic costs up to
+about 18 mW an array at full power, and weakens the AM-PM compensation (Main array layout,
+"Inner nodes of a unit"). The wiring study (`make wiring`) reproduces the extracted
+arrays' efficiency within about 2 points with that wiring put on the schematic unit, and
+with a compact unit's wiring meets pout at every corner but still misses the efficiency
+rows at the slow corners. The next step is a unit floorplan that takes
 that wiring out. Each row that is not met stands in `signoff/pending` with its reason, and
 the Design failures document records every attempt with its figures.
 
@@ -166,8 +174,9 @@ transistor level on its own supply, with kit buffers driving the enable buses, s
 efficiency counts the LO gates, LO buffers, delay lines and arrays only.
 
 With both arrays extracted a whole-circuit run holds 2.94 GB (peak resident size from
-`/usr/bin/time`), and took 26 to 32 minutes of wall time with five runs at once on this
-machine (four whole-circuit runs and the trim search). The first cut, on schematic arrays
+`/usr/bin/time`, `signoff sim signoff/foudra.toml whole` at the four corners on
+2026-12-21, trim code 5), and those runs took 26 to 32 minutes of wall time with five
+simulations at once on this machine (the four corners and `make trim`). The first cut, on schematic arrays
 with 50 fF rail estimates, took 12 minutes and 1.9 GB alone. `make signoff` therefore runs
 six simulations at once. In the CI run above the whole-circuit runs took 27 to 30 minutes
 each in two waves, the trim bench (26 code windows in one transient) started after the
