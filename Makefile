@@ -115,8 +115,9 @@ $(CROSSINGS:%=crossing-%): crossing-%: all
 # Wiring study
 # Outside CI. The array testbench at the four corners on schematic arrays whose units
 # carry the inner wiring of each variant, as capacitance to vss on each inner net in fF:
-# drawn is the extraction of the drawn unit (unit 30, side p), compact a floorplan with
-# each driver next to the device that it drives. signoff sim exits 1 on a missed row,
+# drawn is the extraction of the single-row unit drawn before the column floorplan (unit 30,
+# side p), compact a floorplan with each driver next to the device that it drives, as
+# estimated before the column floorplan was drawn. signoff sim exits 1 on a missed row,
 # which the study expects, so the target goes on to the next variant.
 
 WIRING_VARIANTS := drawn compact

@@ -75,8 +75,12 @@ let enable_delay_change_ps = vecmax(abs(shifts))
 * Rail dead time: pdrv rises before ndrv, and ndrv falls before pdrv
 let rail_dead_rise_ps = 1e12 * (pn_rise - pp_rise)
 let rail_dead_fall_ps = 1e12 * (pp_fall - pn_fall)
+let deads = vector(2)
+let deads[0] = rail_dead_rise_ps
+let deads[1] = rail_dead_fall_ps
+let rail_dead_min_ps = vecmin(deads)
 meas tran buffer_current_a avg i(vvdd_buffer) from=4.4444n to=7.7778n
 let buffer_power_mw = -1e3 * buffer_current_a * v(vdd)[length(v(vdd)) - 1] / 2
 print skew_split_rise_ps skew_split_fall_ps antiphase_skew_ps side_delay_mismatch_ps enable_shift_pdrv_rise_ps enable_shift_ndrv_rise_ps
-print enable_shift_pdrv_fall_ps enable_shift_ndrv_fall_ps enable_delay_change_ps rail_dead_rise_ps rail_dead_fall_ps buffer_power_mw
+print enable_shift_pdrv_fall_ps enable_shift_ndrv_fall_ps enable_delay_change_ps rail_dead_rise_ps rail_dead_fall_ps rail_dead_min_ps buffer_power_mw
 .endc

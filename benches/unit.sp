@@ -1,6 +1,5 @@
 * SCPA unit cell: non-overlap at the switch gates, and on-resistance
 
-.include spice/foudra_array.spice
 .include spice/foudra_output_network.spice
 
 .param f_lo=900e6
@@ -8,13 +7,13 @@
 
 vvdd vdd 0 {vdd}
 
-* Switching: the LO buffer drives a full array into the output network, with the
-* idle peaking array as its capacitors and grounded bottom plates
+* Switching: the LO buffer drives the drawn array, every unit on, into the output network,
+* with the idle peaking array as its capacitors and grounded bottom plates
 vlo lo_src 0 pulse(0 {vdd} 0 50p 50p {t_lo/2-50p} {t_lo})
 rlo lo_src lo_in 50
 xbuffer lo_in p_pdrv p_ndrv m_pdrv m_ndrv vdd 0 foudra_lo_buffer
 ren en_on vdd 1k
-xarray p_pdrv p_ndrv m_pdrv m_ndrv en_on en_on en_on en_on en_on en_on en_on en_on en_on main_p main_m vdd 0 foudra_array
+xarray p_pdrv p_ndrv m_pdrv m_ndrv en_on en_on en_on en_on en_on en_on en_on en_on en_on main_p main_m vdd 0 foudra_main_array
 xpeak_p peak_p 0 sky130_fd_pr__cap_mim_m3_1 W=5.95 L=5.95 MF=31 m=31
 xpeak_m peak_m 0 sky130_fd_pr__cap_mim_m3_1 W=5.95 L=5.95 MF=31 m=31
 xnetwork main_p main_m peak_p peak_m out 0 foudra_output_network
@@ -37,7 +36,8 @@ vac_p static_top_p 0 dc 0 ac 1
 vac_m static_top_m 0 dc 0 ac 1
 
 .option klu
-.save v(vdd) v(xarray.xunit0.p_pg) v(xarray.xunit0.p_ng) v(xarray.xunit0.m_pg) v(xarray.xunit0.m_ng) v(vtn) v(vtp)
+* Unit 30 (en[0]) is the one unit that the extraction names
+.save v(vdd) v(xarray.xunit30.p_pg) v(xarray.xunit30.p_ng) v(xarray.xunit30.m_pg) v(xarray.xunit30.m_ng) v(vtn) v(vtp)
 .save v(static_top_p) v(static_top_m) i(vac_p) i(vac_m)
 
 .control
@@ -46,19 +46,19 @@ let vtn_v = v(vtn)[length(v(vtn)) - 1]
 let vtp_v = v(vtp)[length(v(vtp)) - 1]
 let quarter = 0.25 / 900e6
 * Output rising: the NMOS gate falls through its threshold before the PMOS gate falls through vdd - |vtp|
-meas tran tn_p when v(xarray.xunit0.p_ng)=$&vtn_v fall=1 td=6n
+meas tran tn_p when v(xarray.xunit30.p_ng)=$&vtn_v fall=1 td=6n
 let from = tn_p - quarter
-meas tran tp_p when v(xarray.xunit0.p_pg)=$&vtp_v fall=1 td=$&from
-meas tran tn_m when v(xarray.xunit0.m_ng)=$&vtn_v fall=1 td=6n
+meas tran tp_p when v(xarray.xunit30.p_pg)=$&vtp_v fall=1 td=$&from
+meas tran tn_m when v(xarray.xunit30.m_ng)=$&vtn_v fall=1 td=6n
 let from = tn_m - quarter
-meas tran tp_m when v(xarray.xunit0.m_pg)=$&vtp_v fall=1 td=$&from
+meas tran tp_m when v(xarray.xunit30.m_pg)=$&vtp_v fall=1 td=$&from
 * Output falling: the PMOS gate rises through vdd - |vtp| before the NMOS gate rises through its threshold
-meas tran up_p when v(xarray.xunit0.p_pg)=$&vtp_v rise=1 td=6n
+meas tran up_p when v(xarray.xunit30.p_pg)=$&vtp_v rise=1 td=6n
 let from = up_p - quarter
-meas tran un_p when v(xarray.xunit0.p_ng)=$&vtn_v rise=1 td=$&from
-meas tran up_m when v(xarray.xunit0.m_pg)=$&vtp_v rise=1 td=6n
+meas tran un_p when v(xarray.xunit30.p_ng)=$&vtn_v rise=1 td=$&from
+meas tran up_m when v(xarray.xunit30.m_pg)=$&vtp_v rise=1 td=6n
 let from = up_m - quarter
-meas tran un_m when v(xarray.xunit0.m_ng)=$&vtn_v rise=1 td=$&from
+meas tran un_m when v(xarray.xunit30.m_ng)=$&vtn_v rise=1 td=$&from
 let nov_rise_p_ps = 1e12 * (tp_p - tn_p)
 let nov_rise_m_ps = 1e12 * (tp_m - tn_m)
 let nov_fall_p_ps = 1e12 * (un_p - up_p)

@@ -34,9 +34,13 @@ delay_line, lo_buffer, unit, lo_gate and array, and copies of their rows. Two ro
 Results
 -------
 
-The run below used the present design: the LO buffer whose non-overlap follows gate
-delays, the compensation capacitors in every unit, the peaking LO gate, the recorded trim
-code 3, and in the array testbench the drawn array, from its extraction, for both arrays.
+The run below used the present design: the unit drawn in columns, the LO buffer whose
+non-overlap follows gate delays with a 1/2 first inverter in both rail chains, the
+compensation capacitors in every unit, the peaking LO gate, the recorded trim code 3, and
+in the unit and array testbenches the drawn array, from its extraction. The pass
+(``make -j2 crossed CROSSED_JOBS=1``) took about an hour beside other simulations on this
+machine. The row rail_dead_time was added to the sign-off after this pass and was not run
+at the crossings.
 
 .. crossed-table-begin
 
@@ -123,7 +127,7 @@ The table below comes from ``make crossed``, run on 2026-12-21 (UTC) on the sche
    * - delay_line_monotonic (delay_line.lsb_min_ps)
      - at least 1 ps
      - 3.779, met
-     - 3.742, met
+     - 3.743, met
      - 3.779, met
      - 4.745, met
      - 2.397, met
@@ -162,36 +166,36 @@ The table below comes from ``make crossed``, run on 2026-12-21 (UTC) on the sche
      - 99.99, met
    * - antiphase_skew (lo_buffer.antiphase_skew_ps)
      - at most 5 ps
-     - 7.737, **missed**
-     - 4.814, met
-     - 7.737, **missed**
-     - 6.162, **missed**
-     - 2.404, met
-     - 3.919, met
+     - 7.742, **missed**
+     - 4.805, met
+     - 7.741, **missed**
+     - 6.156, **missed**
+     - 2.41, met
+     - 3.902, met
    * - enable_delay_change (lo_buffer.enable_delay_change_ps)
      - at most 2 ps
-     - 24.79, **missed**
-     - 8.566, **missed**
-     - 13.61, **missed**
+     - 24.77, **missed**
+     - 8.6, **missed**
+     - 13.59, **missed**
      - 10.75, **missed**
-     - 12.92, **missed**
-     - 12.02, **missed**
+     - 12.94, **missed**
+     - 12.14, **missed**
    * - nonoverlap_min (unit.nonoverlap_min_ps)
      - at least 10 ps
-     - 63.76, met
-     - 25.5, met
-     - 62.72, met
-     - 43.72, met
-     - 16.71, met
-     - 9.022, **missed**
+     - 58.29, met
+     - 4.327, **missed**
+     - 58.87, met
+     - 28.37, met
+     - 3.999, **missed**
+     - -12.87, **missed**
    * - nonoverlap_max (unit.nonoverlap_max_ps)
      - at most 60 ps
-     - 77.25, **missed**
-     - 29.21, met
-     - 74.66, **missed**
-     - 59.43, met
-     - 17.5, met
-     - 13.33, met
+     - 120.1, **missed**
+     - 35.37, met
+     - 114.7, **missed**
+     - 67.37, **missed**
+     - 31.87, met
+     - 14.68, met
    * - switch_resistance (unit.ron_side_ohm)
      - at most 10 ohm
      - 9.475, met
@@ -202,20 +206,20 @@ The table below comes from ``make crossed``, run on 2026-12-21 (UTC) on the sche
      - 6.719, met
    * - array_ampm_main (array.array_ampm_main_deg)
      - at most 4 deg
-     - 26.75, **missed**
-     - 9.319, **missed**
-     - 18.36, **missed**
-     - 14.95, **missed**
-     - 8.554, **missed**
-     - 8.439, **missed**
+     - 26.18, **missed**
+     - 12.29, **missed**
+     - 19.82, **missed**
+     - 16.9, **missed**
+     - 10.75, **missed**
+     - 10.15, **missed**
    * - array_ampm (array.array_ampm_pp_deg)
      - at most 8 deg
-     - 38.14, **missed**
-     - 12.72, **missed**
-     - 25.73, **missed**
-     - 20.47, **missed**
-     - 11.84, **missed**
-     - 11.64, **missed**
+     - 33.73, **missed**
+     - 15.04, **missed**
+     - 23.63, **missed**
+     - 20.53, **missed**
+     - 14.25, **missed**
+     - 13.23, **missed**
    * - lo_gate_pulse_min (lo_gate.lo_gate_pulse_min_pct)
      - at least 90 %
      - 99.23, met
@@ -277,7 +281,7 @@ The table below comes from ``make crossed``, run on 2026-12-21 (UTC) on the sche
      - 44.94, met
      - 363.6, met
      - 44.94, met
-     - 66.87, met
+     - 66.85, met
      - 32.87, met
      - 722.2, met
    * - lo_gate_stopped_level (lo_gate.lo_gate_stopped_level_mv)
@@ -294,22 +298,18 @@ The table below comes from ``make crossed``, run on 2026-12-21 (UTC) on the sche
 What failed
 -----------
 
-Five rows of the project's own missed at one or more crossings. All but one miss at the
-sign-off corners too and stand in the list of open items with their reasons.
+Six rows of the project's own missed at one or more crossings. Every one of them misses at
+a sign-off corner too and stands in the list of open items with its reason.
 
-nonoverlap_min misses at ff_rchigh_hot (ff, 1.98 V, 85 C, high-value passives) with 9.0 ps
-against at least 10 ps, on the falling output edge (9.0 and 9.3 ps; the rising edge keeps
-13.1 to 13.3 ps). The sign-off corner ff_cold gives 17.4 ps at -40 C. The non-overlap now
-follows gate delays, and at 85 C and the high supply the switch thresholds fall, so the
-window between the two thresholds shortens. The same case at the fast corner's own
-passives (ff_cold at 85 C, ``signoff sim signoff/foudra.toml unit --corner ff_cold --at
-temp=85``) gave 10.25 ps, so it is kept as the row nonoverlap_min_hot of the sign-off,
-which holds it with 0.25 ps to spare. The high-value passives, which the row's corner
-cannot set, take the last 1.2 ps; that case stands in the list of open items. The
-first-cut design missed the same row at fast_hot_lowvdd (8.5 ps), which now keeps 25.5 ps.
+nonoverlap_min misses at the three fast crossings: 4.3 ps at fast_hot_lowvdd, 4.0 ps at
+ff_rchigh_cold and -12.9 ps at ff_rchigh_hot, against at least 10 ps. The unit testbench now
+reads the drawn unit, whose side m falling edge is the short one, and it misses at the
+sign-off corner ff_cold (4.4 ps) and in the row nonoverlap_min_hot (-12.4 ps at ff_cold and
+85 C) as well (Design failures, "Non-overlap of the drawn unit"). The high-value passives at
+85 C take a further 0.5 ps.
 
-nonoverlap_max misses at slow_cold (77.2 ps) and ss_rclow_cold (74.7 ps) against at most
-60 ps, as at the sign-off corner ss_cold.
+nonoverlap_max misses at slow_cold (120.1 ps), ss_rclow_cold (114.7 ps) and ss_rclow_hot
+(67.4 ps) against at most 60 ps, as at the sign-off corners ss_cold and ss_hot.
 
 antiphase_skew misses at the three slow crossings (7.7 ps at ss and -40 C with either set
 of passives, 6.2 ps at ss_rclow_hot) and is met at the fast ones (2.4 to 4.8 ps), as at the
@@ -318,13 +318,10 @@ sign-off corners.
 enable_delay_change misses at every crossing (8.6 to 24.8 ps against 2 ps): it measures the
 compensation capacitors that every enabled unit switches onto its rails on purpose.
 
-array_ampm_main and array_ampm miss at every crossing, from 8.4 and 11.6 degrees at the
-fast crossings to 26.8 and 38.1 degrees at slow_cold, as at the sign-off corners other
-than ff_cold, where the CI run gave 6.2 and 7.5 degrees (array_ampm met). The passives move
-the AM-PM: with low-value passives at ss it is lower (18.4 and 25.7 degrees at
-ss_rclow_cold), and with high-value passives at ff it is higher (8.6 and 11.8 degrees at
-ff_rchigh_cold against 6.2 and 7.5 at ff_cold), because the unit capacitors grow against the
-same switches.
+array_ampm_main and array_ampm miss at every crossing, from 10.1 and 13.2 degrees at
+ff_rchigh_hot to 26.2 and 33.7 degrees at slow_cold, as at every sign-off corner. The
+passives move the AM-PM: with low-value passives at ss it is lower (19.8 and 23.6 degrees
+at ss_rclow_cold).
 
 The printed row delay_line_lsb reaches 11.7 ps at ss and -40 C with either set of passives,
 and 9.8 ps at ss_rclow_hot, against its limit of 8 ps at tt. The step of the starved delay
@@ -332,11 +329,11 @@ line follows the transistors and not the passives.
 
 Every other row is met at every crossing, the nine LO gate rows among them. The output
 network's efficiency stays within 72.7 to 72.9 %, and its detuning moves with the
-capacitors alone (8.4 deg with high values, -21.9 deg with low values).
+capacitors alone.
 
 What was not run
 ----------------
 
 The whole circuit, the trim search and the mismatch samples are not run at the crossings.
-The unit and LO buffer testbenches load their blocks with the schematic array
-(``foudra_array``, wire loads estimated from the extraction), not with the drawn one.
+The LO buffer testbench loads its buffers with the schematic array (``foudra_array``, wire
+loads estimated from the extraction), not with the drawn one.

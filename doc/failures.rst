@@ -510,9 +510,7 @@ degrees. A compact unit alone therefore does not close these rows: the drive rai
 The fix is a unit floorplan with each inverter's PMOS and NMOS stacked and next to the
 device that it drives, rather than one row of seven PMOS devices beside nine NMOS devices,
 where every inner net crosses from one group to the other; and the compensation
-capacitors' switches under their capacitors. It is not drawn yet, so the rows that the
-wiring sets (efficiency_full, efficiency_backoff, pout at the slow corners, ampm) stay
-open.
+capacitors' switches under their capacitors. It is drawn as attempt 13 below.
 
 Non-overlap at 85 C and the high supply
 ---------------------------------------
@@ -532,3 +530,113 @@ drawn unit's threshold non-overlap is not measured: the array testbench only giv
 midpoints of extracted unit 30, 13.3 ps apart on the rising edge at ff_cold in the CI run,
 so the 0.25 ps margin of nonoverlap_min_hot is not shown on the drawn unit, and the item
 stands in the list of open items.
+
+Unit drawn in columns
+---------------------
+
+Attempt 13. The unit is drawn again in nine columns a side, each with its PMOS device above
+its NMOS device in the order of the signal path, so that every gate sits next to the stage
+that drives it, sources drop straight onto their rails, and the unit and compensation
+capacitors lie over the devices (Main array layout, "Unit cell"). The unit shrank from
+53.56 by 42.22 um to 28.20 by 35.50 um and the array from 79938 to 38318 um2. The
+capacitance extraction (``signoff run signoff/foudra_main_array.toml``, extracted layout,
+unit 30) gives each side 6.0 fF on pa, 5.9 on na, 9.1 on pg, 8.5 on ng, 16.7 on the bottom
+plate, 3.6 and 3.9 on px and nx and 3.2 on cp and cn, about 60 fF against 99 fF before. The
+drive rails fell less, from 333 to 366 fF to 299 to 342 fF, though their met2 is now about
+1.1 mm long against 1.7 mm before.
+
+The array testbench (``signoff sim signoff/foudra.toml array`` at the four corners, both
+arrays extracted, trim code 3) gave the first row below. The threshold non-overlap of
+unit 30 (side p, thresholds of the unit testbench, read from the saved gates) then showed
+that the drawn unit's NMOS gate path is the slower one: 4.1 to 7.5 ps on the rising output
+edge at ff_cold and up to 139 ps on the falling edge at ss_hot. The LO buffer's NMOS rail
+chain still began with the weak 0.52/1.05 inverter that had made up for a slower PMOS path
+on the schematic unit. Attempt 14 moved that weak inverter to the PMOS chain, and attempt
+15 gave both chains a 1/2 first inverter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Attempt (array testbench)
+     - output power at code 62 (dBm)
+     - efficiency at code 62 (%)
+     - efficiency at code 31 (%)
+     - AM-PM, codes 3 to 62 (deg)
+   * - 13: unit in columns
+     - 15.20, 12.85, 12.81, 16.55
+     - 30.5, 25.7, 24.8, 32.3
+     - 20.5, 18.4, 17.0, 21.9
+     - 17.3, 33.5, 29.1, 10.2
+   * - 14: weak first inverter in the PMOS rail chain
+     - 15.16, 12.20, 12.58, 16.50
+     - 30.3, 22.8, 23.6, 32.1
+     - 20.6, 17.0, 16.7, 21.8
+     - 20.5, 40.9, 33.1, 12.9
+   * - 15: 1/2 first inverter in both rail chains (kept)
+     - 15.21, 12.34, 12.73, 16.57
+     - 30.7, 23.7, 24.6, 32.4
+     - 20.7, 17.6, 17.2, 22.0
+     - 17.3, 33.7, 28.4, 10.7
+
+Figures are at tt, ss_cold, ss_hot and ff_cold. Before attempt 13, a copy of the array
+testbench with the LO path (LO gates, delay lines and LO buffers) on a supply of its own
+was run at ss_hot on the single-row unit: at code 0 the arrays took 5.5 mW and the LO path
+7.2 mW, at code 31 25.3 and 7.7 mW for 4.9 mW of output, and at code 62 63.1 and 15.5 mW
+for 16.8 mW. The LO path alone is thus about a quarter of the supply at code 31, where the
+row efficiency_backoff allows 22 mW in all for that output. This split was not repeated on
+the unit drawn in columns.
+
+The non-overlap of unit 30 (side p, the
+same reading) was, on the rising and the falling output edge over the four codes:
+
+=========  ==========================  ==========================  ==========================
+Corner     Attempt 13                  Attempt 14                  Attempt 15
+=========  ==========================  ==========================  ==========================
+tt         9.3 to 14.9, 81 to 92 ps    90 to 98, 14 to 22 ps       50 to 55, 48 to 57 ps
+ss_cold    17 to 25, 112 to 130 ps     151 to 159, 21 to 37 ps     84 to 94, 67 to 81 ps
+ss_hot     34 to 42, 126 to 139 ps     141 to 149, 22 to 34 ps     85 to 95, 74 to 87 ps
+ff_cold    4.1 to 7.5, 53 to 58 ps     77 to 81, 10 to 15 ps       40 to 43, 31 to 36 ps
+=========  ==========================  ==========================  ==========================
+
+Against the array testbench of the single-row unit (Both arrays take the drawn cell), the
+column floorplan raised the efficiency at code 31 by 1.8 to 2.3 points and at code 62 by
+2.0 to 3.5 points, and the AM-PM at ss_cold fell from 40.3 to 33.5 degrees. Attempt 15
+is kept, although its output power at ss_cold is 0.5 dB below attempt 13's, because
+attempt 13 left the switches of the drawn unit with 4 ps of non-overlap at ff_cold, which
+85 C would close. Attempt 14 overshot the other way. The rows pout, efficiency_full,
+efficiency_backoff and ampm still miss at the slow corners, and nonoverlap_max misses at
+both slow corners.
+
+Non-overlap of the drawn unit
+-----------------------------
+
+The unit testbench now drives the drawn array (extracted, every unit on) and reads the
+threshold non-overlap on both sides of unit 30, where it read the schematic unit before.
+With attempt 15 (``signoff sim signoff/foudra.toml unit`` at the four corners) it gives,
+on the rising and the falling output edge of sides p and m:
+
+=========  ==================  ==================
+Corner     Rising, p and m     Falling, p and m
+=========  ==================  ==================
+tt         31.4, 40.8 ps       27.9, 11.5 ps
+ss_cold    97.6, 120.1 ps      92.9, 58.3 ps
+ss_hot     56.5, 70.5 ps       50.2, 27.6 ps
+ff_cold    25.5, 32.1 ps       15.7, 4.4 ps
+ff, 85 C   6.0, 14.9 ps        -1.3, -12.4 ps
+=========  ==================  ==================
+
+Side m's falling edge is 10 to 35 ps shorter than side p's, so nonoverlap_min (4.4 ps at
+ff_cold) and nonoverlap_min_hot (-12.4 ps) now miss, and nonoverlap_max misses at
+ss_cold (120.1 ps) as before. The drawn sides differ in their rails: side m's drive rails
+carry 299 and 310 fF and side p's 322 and 342 fF, and each side's lanes reach its own pair.
+The array testbench reads longer non-overlap on side p of the same unit at ff_cold (42.1
+and 32.9 ps at code 31, from its saved gates) than the unit testbench (25.5 and 15.7 ps):
+the NMOS gate crosses its threshold within 2.5 ps of the same time in both, while the PMOS
+gate falls 19.5 ps earlier and rises 16.7 ps later in the unit testbench. Giving each
+enable bus its own 1 kohm in the unit testbench changed its figures by under 1.5 ps, and
+driving its LO buffer through the LO gate and the delay line as in the core by under 1 ps,
+so neither explains the difference, which stays open. The spread of the non-overlap over the
+corners is the one that Falling-edge non-overlap still long at ss_cold describes, and a
+dead time that follows gate delays cannot hold 10 ps at ff and 85 C and 60 ps at ss_cold
+on this unit.

@@ -22,54 +22,52 @@ picture below is generated from that GDS, and you remake it with::
 Unit cell
 ---------
 
-The unit cell is 53.56 um wide and 42.22 um high, and it contains 38 devices: 32
-transistors and 6 MIM capacitors. Side p fills the left half and side m is its mirror image
-in the right half. Each half has its seven PMOS devices in one nwell and its nine NMOS
-devices next to them, all in one row with every gate contact on top. Drains and sources
-leave downwards on met1 to horizontal met2 tracks, and gates leave upwards. The nets that
-appear on both sides of the row (pa, na, pg, ng) cross it on met1 in the gaps between NMOS
-devices. From the bottom up the cell contains:
+The unit cell is 28.20 um wide and 35.50 um high, and it contains 38 devices: 32
+transistors and 6 MIM capacitors. Side m is a copy of side p placed to its right. Each side
+is drawn in nine columns from its left edge, each with its PMOS device above its NMOS
+device, in the order of the signal path: the pdrv inverter, the two halves of the pa gate,
+the switches, the two halves of the na gate, the ndrv inverter, and the two compensation
+switches, which have no PMOS partner. Each gate therefore sits next to the stage that
+drives it. Every device has its gate contact on top. From the bottom up the cell contains:
 
 =============================== ============================================================
 Row                             Contents
 =============================== ============================================================
-Capacitors                      one cap_mim_m3_1 (5.95 um by 5.95 um) under each half, its
-                                met3 bottom plate strapped up to the bot track
-Bottom channel                  vss and vdd rails (0.6 um), then bot, nx, px, ng, pg, na, pa,
-                                cn, cp
-Taps                            an n-tap strip under each PMOS group, a p-tap strip under
-                                each NMOS group, each tied at both ends
-Devices                         one row of 32 transistors, sizes as in the unit schematic
-Top channel                     ng, pg, na, pa and the unit's en track
-Drive rails                     m_ndrv, m_pdrv, p_ndrv, p_pdrv at 2 um pitch, each with a
-                                compensation capacitor (1.15 um by 1.15 um) centred on it
+PMOS strip channel              one track for the PMOS drains (pa, pg, bot, ng, na)
+vdd rail and n-tap              the vdd rail (0.6 um), and an n-tap strip under the PMOS row
+PMOS row                        seven PMOS devices of each side in one nwell across the cell
+PMOS gate channel               two tracks: the PMOS gates (pdrv, pa, pg, na, ndrv) and en
+NMOS strip channel              four tracks for the NMOS drains (pa, bot, nx, na; pg, ng;
+                                px, cp; cn)
+vss rail and p-tap              the vss rail (0.6 um), and a p-tap strip under the NMOS row
+NMOS row                        nine NMOS devices of each side
+NMOS gate channel               two tracks: en, and the NMOS gates (pa, ng, na)
+Drive rails                     m_ndrv, m_pdrv, p_ndrv, p_pdrv at 2 um pitch
 Enable bus                      en[0] to en[8] at 0.6 um pitch
 =============================== ============================================================
 
-The drive rails are spread to 2 um pitch to cut the coupling between neighbouring rails,
-which made up most of each rail's load in an earlier extraction at 0.6 um pitch. A met1
-spine joins the unit's en track to the enable bus, and the array picks the unit's bit with
-one via on that spine.
+Sources drop straight onto their rail, and drains and gates run on met1 stubs to their
+tracks, so that each track spans only the columns of its net. The nets that must reach
+more than one channel (pa, pg, bot, ng, na, and pdrv and ndrv down from their rails to the
+PMOS gates) cross the rows on met1 in the 0.6 um gaps between the columns, one net a gap,
+with a via at each track of the net. The NMOS gates of the two inverters run straight up to
+their rails. A met1 spine at the right edge of the cell joins both sides' en tracks to the
+enable bus, and the array picks the unit's bit with one via on that spine.
 
-Each compensation capacitor (XC3 to XC6) sits over the PMOS group of its side, centred on
-its own drive rail, so that its bottom plate overlaps no other rail. The top plate is
-tied to the rail on the left through via3 and via2, at least 1.34 um from the capacitor as
-capm.11 requires. The bottom plate drops on a met3 leg to its track (cp or cn) in the bottom
-channel, which runs to the drain of its switch (XM29 to XM32). The switches sit at the end
-of each NMOS group next to the PMOS group, with their gates on the en track. Both pairs
-stay clear of the drive gate stubs at the outer ends of the row and of the met4 straps of
-the unit capacitors. The size is ``compensation_size`` near the top of the script, and the
-pitch of the pair leaves room for 1.5 um. With the size set to 1.0 um and to 1.5 um,
-``signoff run signoff/foudra_main_array.toml --only drc`` found no violation either.
+The unit capacitor of each side lies over its PMOS row, and its bottom plate drops on one
+via2 to the bot track of the PMOS strips, 0.1 um clear of the capacitor as capm.8 requires.
+The two compensation capacitors (XC3 to XC6) of each side lie over the NMOS strip channel,
+right of the top-plate strap and 1.2 um apart (capm.2b), and each bottom plate drops on one
+via2 to its switch's track, so that cp and cn carry little wiring. Each top plate rises on
+met4 to its rail. The size is ``compensation_size`` near the top of the script.
 
 The devices are listed in one table at the top of the script, with name, kind, W, L, nf,
-group, source and drain nets from left to right, and gate net. When the unit schematic
-changes you edit that table. A new net also needs a track in ``top_tracks`` or
-``bottom_tracks``, and a net that must reach both channels needs an entry in ``crossings``.
-Note that the crossings count group boundaries from the middle of the unit, so a new device
-goes first in its group in the table, to leave them in place. The offsets of the device
-strips and gate contacts in the script hold for L = 0.15 um only, and the script stops with
-an error for any other length.
+source and drain nets from left to right, and gate net, and the columns, the net of each
+gap between columns, and the tracks of each channel in three more tables. When the unit
+schematic changes you edit those tables. Nets that share a track must not overlap along it,
+and the script stops with an error where they do. The offsets of the device strips and
+gate contacts in the script hold for L = 0.15 um only, and the script stops with an error
+for any other length.
 
 Array and common centroid
 -------------------------
@@ -98,9 +96,10 @@ outer side, which a ring of dummy units would correct at the cost of more area a
 load.
 
 The met3 bars at the left edge gather each row's rails and enable tracks, with a static bar
-between any two drive bars. The top plates are joined by 4 um met4 straps over each column
+between any two drive bars, and 1.2 um clear of the unit capacitors' bottom plates in the
+first column (capm.2b_a). The top plates are joined by 4 um met4 straps over each column
 of capacitors, top_p by a met4 bar above the array and top_m by one below it. The whole
-array is 232.54 um by 343.76 um.
+array is 132.10 um by 289.96 um.
 
 Ports
 -----
@@ -123,9 +122,10 @@ Sign-off results
 The layout figures below come from one ``signoff run signoff/foudra_main_array.toml`` on
 the extracted layout, which ended in SIGNOFF PASS. DRC found no violation in the PDK's KLayout
 deck (one thread) or in Magic's full rules. Density rules, which run only on cells marked
-for them, and antenna rules were not run. LVS matched 1178 devices and 17 ports. The
+for them, and antenna rules were not run. LVS matched 1195 devices and 17 ports. The
 extraction is of capacitance only, so the netlist has no wire resistance. The planted fault
-(the via2 under each unit capacitor's bottom-plate strap left out) was caught by LVS.
+(the via2 from each unit capacitor's bottom plate to its bot track left out) was caught by
+LVS.
 
 The row judges the on-resistance of one side: top_p with the NMOS switches on and top_m
 with the PMOS switches on, the drive rails held through 1 kohm and every enable high, the
@@ -145,21 +145,22 @@ The schematic values come from ``signoff sim signoff/foudra_main_array.toml main
 Corner     Extracted layout  Schematic   Series C   Limit
 =========  ================  ==========  =========  =======
 tt         7.60 ohm          7.70 ohm    2.31 pF    10 ohm
-ss_cold    9.48 ohm          9.49 ohm    2.65 pF    10 ohm
-ss_hot     9.46 ohm          9.48 ohm    2.65 pF    10 ohm
-ff_cold    6.28 ohm          6.44 ohm    1.99 pF    10 ohm
+ss_cold    9.46 ohm          9.49 ohm    2.65 pF    10 ohm
+ss_hot     9.44 ohm          9.48 ohm    2.65 pF    10 ohm
+ff_cold    6.30 ohm          6.44 ohm    1.99 pF    10 ohm
 =========  ================  ==========  =========  =======
 
-The weaker side is side m (PMOS) at every corner. Side p reads 5.30 ohm on the layout and
+The weaker side is side m (PMOS) at every corner. Side p reads 5.33 ohm on the layout and
 5.57 ohm on the schematic at tt. Two effects of about the same size cancel in the layout
 figures, so read them with care. The extracted coupling between top and bottom plates
-(138 fF a side) adds to C but not to the reference, which raises the figure by
-(1 + Ctb/C)^2, about 12 %. The extraction also splits the 4-finger PMOS and 2-finger NMOS
+(154 fF a side) adds to C but not to the reference, which raises the figure by
+(1 + Ctb/C)^2, about 14 %. The extraction also splits the 4-finger PMOS and 2-finger NMOS
 switches into single-finger devices, which the models give 9 % and 25 % less resistance
 than the schematic's multi-finger devices of the same total width. That comes from a DC
-test at tt of one device of each kind, run by hand. In a hand-run copy of the tt
-testbench with the plate coupling taken out of the extracted netlist, the switches read
-6.77 ohm (side m) and 4.72 ohm (side p).
+test at tt of one device of each kind, run by hand. A hand-run copy of the tt testbench on
+the single-row layout drawn before, with the plate coupling taken out of the extracted
+netlist, read 6.77 ohm (side m) and 4.72 ohm (side p). It was not repeated on the present
+layout.
 
 The extracted wiring capacitance on the port nets (the sum of every capacitor that touches
 the net, from the same run) is:
@@ -167,24 +168,23 @@ the net, from the same run) is:
 =================================  ===============  =====================================
 Net                                Extracted        First-cut estimate
 =================================  ===============  =====================================
-p_pdrv, p_ndrv                     344 fF, 346 fF   50 fF
-m_pdrv, m_ndrv                     335 fF, 334 fF   50 fF
-top_p, top_m                       347 fF, 320 fF   30 fF
-en[2] to en[7]                     467 to 468 fF    20 fF
-en[8]                              385 fF           20 fF
-en[1], en[0]                       434 fF, 320 fF   10 fF
+p_pdrv, p_ndrv                     322 fF, 342 fF   50 fF
+m_pdrv, m_ndrv                     299 fF, 310 fF   50 fF
+top_p, top_m                       328 fF, 300 fF   30 fF
+en[2] to en[7]                     314 to 316 fF    20 fF
+en[8]                              274 fF           20 fF
+en[1], en[0]                       284 fF, 213 fF   10 fF
 =================================  ===============  =====================================
 
-About 17 fF of each drive rail's load is coupling to the bottom plates of its own
-compensation capacitors, which lies in parallel with them and adds about 0.54 fF to each
-3.4 fF capacitor. Most of the rest is capacitance to vss and the substrate and coupling to
-the neighbouring rails and buses, over rails that grew with the wider unit. Of the top plates'
-load, 138 fF is coupling to the bottom plates, which is part of the series capacitance, and
-121 fF (top_p) and 111 fF (top_m) is capacitance to vss. These loads are several times the
-first-cut estimates that the LO buffer was sized for. The estimates in ``foudra_array``,
-which now serves only as the load in the short LO buffer and unit testbenches, follow
-this extraction. Mismatch of the drawn array is that of its extracted devices, which the
-whole testbench's mismatch samples draw.
+From 10 to 20 fF of each drive rail's load is coupling to the bottom plates of the
+compensation capacitors, which lies in parallel with them. Most of the rest is capacitance
+to vss and the substrate and coupling to the neighbouring rails and buses. Of the top
+plates' load, 154 fF is coupling to the bottom plates, which is part of the series
+capacitance, and 78 fF (top_p) and 68 fF (top_m) is capacitance to vss. These loads are
+several times the first-cut estimates that the LO buffer was sized for. The estimates in
+``foudra_array``, which now serves only as the load in the short LO buffer testbench,
+follow this extraction. Mismatch of the drawn array is that of its extracted devices,
+which the whole testbench's mismatch samples draw.
 
 Inner nodes of a unit
 ---------------------
@@ -197,27 +197,24 @@ carry:
 ==================  ==========  ==========================================================
 Net                 Extracted   Largest parts
 ==================  ==========  ==========================================================
-pa                  14.9 fF     vss 3.9, na 3.1, en[0] 2.3, vdd 2.1
-na                  14.1 fF     pa 3.1, vss 3.1, pg 2.7, vdd 2.1
-pg                  15.5 fF     vdd 3.7, na 2.7, ng 2.5, px 2.1
-ng                  12.2 fF     vss 2.8, vdd 2.7, pg 2.5, na 1.3
-bot                 18.9 fF     vdd 6.9, vss 5.7, top 4.5
-px, nx              5.3, 5.5    vss, pg, ng
-cp, cn              6.4, 6.0    vss 2.9, 2.8
+pa                  5.8 fF      vdd 2.1, vss 1.5, px 0.7, p_pdrv 0.5
+na                  5.9 fF      vdd 2.0, vss 1.3, ng 1.1, p_ndrv 0.5
+pg                  9.1 fF      vdd 4.8, px 1.3, bot 1.0, vss 0.9
+ng                  8.5 fF      nx 2.4, vdd 2.2, vss 1.2, na 1.1
+bot                 16.7 fF     vdd 7.7, top_p 4.1, vss 2.2
+px, nx              3.6, 3.9    vss, pg, ng
+cp, cn              2.7, 3.7    vss 1.5, 1.7
 ==================  ==========  ==========================================================
 
-That is about 99 fF a unit side that switches each LO period, more than the 71 fF unit
-capacitor. By hand arithmetic (C V^2 f at 1.8 V and 900 MHz, every part counted as if to
-ground, so an upper bound: couplings between nets that move together cost less) it takes
-up to about 0.29 mW a unit side, or 18 mW for the 62 sides of one array with every unit
-on, which no schematic run paid. The single device
-row puts each driver 10 to 20 um from the device that it drives, with the tracks of both
-channels and a crossing on each inner net. A run with the track pitch widened from 0.6 to
-1.0 um changed these figures by less than 1 fF each (Design failures, "Drawn units' inner
-wiring"), so most of it is the stubs and tracks' capacitance to the rails and the
-substrate, not track to track.
+That is about 60 fF a unit side that switches each LO period, against about 99 fF on the
+single-row unit drawn before (pa 14.9, na 14.1, pg 15.5, ng 12.2, bot 18.9, px and nx 5.3
+and 5.5, cp and cn 6.4 and 6.0 fF). By hand arithmetic (C V^2 f at 1.8 V and 900 MHz,
+every part counted as if to ground, so an upper bound) it takes up to about 0.18 mW a unit
+side, or 11 mW for the 62 sides of one array with every unit on. The bottom plate's
+largest part is capacitance to vdd, and 4.1 fF is coupling to the top plate, which is part
+of the series capacitance.
 
-The wiring on cp and cn also weakens the compensation. By hand arithmetic: when en is
-low, each idle unit's 2.9 fF capacitor still loads its rail through 6 fF of wiring to
-ground (about 2 fF in series), so enabling a unit adds only about 0.9 fF to the rail
-instead of 2.9 fF. No run measured this step alone.
+The wiring on cp and cn sets how much each unit's compensation adds. By hand arithmetic:
+when en is low, each idle unit's 2.9 fF capacitor loads its rail through about 3 fF of
+wiring to ground (about 1.5 fF in series), so enabling a unit adds about 1.4 fF to the
+rail, against about 0.9 fF on the single-row unit. No run measured this step alone.

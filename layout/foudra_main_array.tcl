@@ -1,36 +1,56 @@
 # Foudra main array layout
 
-# Unit devices, one side: strips are the source and drain nets from left to right
-# name kind W L nf place strips gate
+# Unit devices, one side: strips are the source and drain nets from left to right on side p
+# name kind W L nf strips gate
 set unit_devices {
-    M1  pfet 1.2  0.15 1 pmos {vdd pa}              pdrv
-    M3  pfet 1.1  0.15 1 pmos {vdd na}              ndrv
-    M5  pfet 5    0.15 1 pmos {vdd pg}              pa
-    M6  pfet 5    0.15 1 pmos {pg vdd}              en
-    M9  pfet 2.2  0.15 1 pmos {vdd ng}              na
-    M10 pfet 2.2  0.15 1 pmos {ng vdd}              en
-    M13 pfet 16   0.15 4 pmos {vdd bot vdd bot vdd} pg
-    M29 nfet 0.84 0.15 1 nmos {vss cp}              en
-    M30 nfet 0.84 0.15 1 nmos {vss cn}              en
-    M2  nfet 0.6  0.15 1 nmos {vss pa}              pdrv
-    M4  nfet 0.55 0.15 1 nmos {vss na}              ndrv
-    M7  nfet 3    0.15 1 nmos {px pg}               pa
-    M8  nfet 3    0.15 1 nmos {vss px}              en
-    M11 nfet 1.8  0.15 1 nmos {nx ng}               na
-    M12 nfet 1.8  0.15 1 nmos {vss nx}              en
-    M14 nfet 5.3  0.15 2 nmos {vss bot vss}         ng
+    M1  pfet 1.2  0.15 1 {vdd pa}              pdrv
+    M3  pfet 1.1  0.15 1 {na vdd}              ndrv
+    M5  pfet 5    0.15 1 {vdd pg}              pa
+    M6  pfet 5    0.15 1 {vdd pg}              en
+    M9  pfet 2.2  0.15 1 {ng vdd}              na
+    M10 pfet 2.2  0.15 1 {vdd ng}              en
+    M13 pfet 16   0.15 4 {vdd bot vdd bot vdd} pg
+    M2  nfet 0.6  0.15 1 {vss pa}              pdrv
+    M4  nfet 0.55 0.15 1 {na vss}              ndrv
+    M7  nfet 3    0.15 1 {px pg}               pa
+    M8  nfet 3    0.15 1 {px vss}              en
+    M11 nfet 1.8  0.15 1 {nx ng}               na
+    M12 nfet 1.8  0.15 1 {vss nx}              en
+    M14 nfet 5.3  0.15 2 {vss bot vss}         ng
+    M29 nfet 0.84 0.15 1 {vss cp}              en
+    M30 nfet 0.84 0.15 1 {vss cn}              en
+}
+
+# Columns of a side from its outer edge inwards, PMOS above NMOS, so that each gate sits
+# next to the stage that drives it
+set columns {
+    {M1 M2}
+    {M5 M7}
+    {M6 M8}
+    {M13 M14}
+    {M10 M12}
+    {M9 M11}
+    {M3 M4}
+    {- M29}
+    {- M30}
+}
+
+# Net that crosses the rows in the gap before each column, - for none
+set lanes {pdrv pa - pg bot ng na ndrv -}
+
+# Tracks of each channel, lowest first; nets on one track must not overlap
+set channels {
+    low      {{pa pg bot ng na}}
+    gates_p  {{pdrv pa pg na ndrv} {en}}
+    strips_n {{pa bot nx na} {pg ng} {px cp} {cn}}
+    gates_n  {{en} {pa ng na}}
 }
 
 # Unit capacitor, one a side
 set mim_size 5.95
 
-# Compensation capacitor, one on each drive rail, and the pitch of the two on a side,
-# which leaves room for a 1.5 um capacitor
+# Compensation capacitor, one on each drive rail
 set compensation_size 1.15
-set compensation_pitch 5.4
-
-# Nets that cross the device row, each with the group boundary it uses
-set crossings {pa 1 na 2 pg 3 ng 4}
 
 # Common-centroid grid as seen from above, top row first: enable bit of each slot, - for an empty slot
 set grid {
@@ -44,15 +64,12 @@ set grid {
     {8 7 7 8}
 }
 
-# Tracks of each channel, top first; the drive rails and the en bus lie above the top channel
-set drive_rails {p_pdrv p_ndrv m_pdrv m_ndrv}
-set top_tracks {en pa na pg ng}
-set bottom_tracks {cp cn pa na pg ng px nx bot}
-
+# Drive rails from the bottom up; the en bus lies above them
+set drive_rails {m_ndrv m_pdrv p_ndrv p_pdrv}
 set pitch 0.6
 
 # Spread the drive rails, because coupling between neighbours at minimum pitch
-# over the 2 mm of each rail would load them with several hundred fF
+# loads them with several hundred fF over the array
 set drive_pitch 2.0
 
 # Space the two sides' rail pairs further apart: m_pdrv and p_ndrv switch in antiphase,
@@ -139,14 +156,14 @@ proc device_cell {kind w l nf} {
     return $cell
 }
 
-# Draw a tap strip with a tie to its rail at each end
-proc tap_strip {kind x1 x2 y rail_y} {
+# Draw a tap strip with ties down to its rail at the given places
+proc tap_strip {kind x1 x2 y rail_y ties} {
     set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
     set diffusion [expr {$kind eq "p" ? "psd" : "nsd"}]
     rect $contact $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
     rect locali [expr {$x1 - 0.08}] [expr {$y - 0.085}] [expr {$x2 + 0.08}] [expr {$y + 0.085}]
     rect $diffusion [expr {$x1 - 0.12}] [expr {$y - 0.085}] [expr {$x2 + 0.12}] [expr {$y + 0.085}]
-    foreach x [list [expr {$x1 + 0.085}] [expr {$x2 - 0.085}]] {
+    foreach x $ties {
         rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
         rect metal1 [expr {$x - 0.115}] $rail_y [expr {$x + 0.115}] [expr {$y + 0.145}]
         via1 $x $rail_y
@@ -161,251 +178,243 @@ proc strip_xs {nf} {
     return $xs
 }
 
+# Place side m as a copy of side p, to its right
+proc side_x {side x} {
+    global side_width
+    return [expr {$side eq "p" ? $x : $side_width + $x}]
+}
+
 # Unit cell
 proc draw_unit {} {
-    global unit_devices mim_size compensation_size compensation_pitch crossings drive_rails top_tracks bottom_tracks pitch drive_pitch side_gap track_width rail_width
-    global device_cells unit_width unit_height en_bus_y rail_y mim_place en_spine_x
+    global unit_devices columns lanes channels mim_size compensation_size drive_rails pitch drive_pitch side_gap track_width rail_width
+    global device_cells unit_width unit_height en_bus_y rail_y mim_place en_spine_x side_width
 
-    # Generate device cells and sort them into groups
-    set groups(pmos) {}
-    set groups(nmos) {}
-    set span 0
-    foreach {name kind w l nf place strips gate} $unit_devices {
-        set cell [device_cell $kind $w $l $nf]
-        lappend groups($place) [list $name $cell $nf $strips $gate]
-        lassign $device_cells($cell) half_width gate_y strip_bottom diff_bottom
-        set span [expr {max($span, $gate_y - $diff_bottom)}]
+    # Generate the device cells
+    foreach {name kind w l nf strips gate} $unit_devices {
+        set device($name) [list [device_cell $kind $w $l $nf] $kind $nf $strips $gate]
     }
-    set mim_cell foudra_main_array_mim
-    load $mim_cell
-    snap internal
-    box values 0 0 0 0
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-        [list w $mim_size l $mim_size]]
-    set compensation_cell foudra_main_array_compensation_mim
-    load $compensation_cell
-    snap internal
-    box values 0 0 0 0
-    sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
-        [list w $compensation_size l $compensation_size]]
+    foreach name {mim compensation_mim} size [list $mim_size $compensation_size] {
+        load foudra_main_array_$name
+        snap internal
+        box values 0 0 0 0
+        sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
+            [list w $size l $size]]
+    }
     load foudra_main_array_unit
     snap internal
 
-    # Stack the rows from the bottom: capacitors, bottom channel, taps, devices, top channel, drive rails, en bus
-    set mim_centre 3.7
-    set rail_y(vss) 7.7
-    set rail_y(vdd) 8.6
-    set y [expr {9.3 + $pitch * ([llength $bottom_tracks] - 1)}]
-    foreach net $bottom_tracks {
-        set bottom_y($net) $y
-        set y [expr {$y - $pitch}]
+    # Place the columns of side p from its outer edge, a gap before each
+    set gap 0.6
+    set x 0.2
+    set lane_x {}
+    set column_x {}
+    foreach column $columns {
+        lappend lane_x [expr {$x + $gap / 2}]
+        set half 0
+        foreach name $column {
+            if {$name eq "-"} { continue }
+            set half [expr {max($half, [lindex $device_cells([lindex $device($name) 0]) 0])}]
+        }
+        lappend column_x [expr {$x + $gap + $half}]
+        set x [expr {$x + $gap + 2 * $half}]
     }
-    set tap_y [expr {$bottom_y([lindex $bottom_tracks 0]) + 0.8}]
-    set gate_line [expr {$tap_y + 0.6 + $span}]
-    set y [expr {$gate_line + 1.2 + $pitch * ([llength $top_tracks] - 1)}]
-    foreach net $top_tracks {
-        set top_y($net) $y
-        set y [expr {$y - $pitch}]
+    set side_width [expr {$x + 0.2}]
+    set unit_width [expr {2 * $side_width + 0.5}]
+    set en_spine_x [expr {2 * $side_width + 0.25}]
+
+    # Stack the rows from the bottom: PMOS strip channel, vdd, n-tap, PMOS row, PMOS gate
+    # channel, NMOS strip channel, vss, p-tap, NMOS row, NMOS gate channel, drive rails, en bus
+    foreach kind {pfet nfet} {
+        set span($kind) 0
+        foreach {name k w l nf strips gate} $unit_devices {
+            if {$k ne $kind} { continue }
+            lassign $device_cells([lindex $device($name) 0]) half gate_y strip_bottom diff_bottom
+            set span($kind) [expr {max($span($kind), $gate_y - $diff_bottom)}]
+        }
     }
-    set y [expr {$top_y(en) - $pitch}]
-    foreach net [lreverse $drive_rails] {
-        set y [expr {$y + $drive_pitch}]
-        if {$net eq "p_ndrv"} { set y [expr {$y + $side_gap}] }
+    set y 0.6
+    foreach {channel tracks} $channels {
+        if {$channel eq "gates_p"} { set y [expr {$gate_line(pfet) + 1.0}] }
+        if {$channel eq "strips_n"} { set y [expr {$y + 0.2}] }
+        if {$channel eq "gates_n"} { set y [expr {$gate_line(nfet) + 1.0}] }
+        foreach track $tracks {
+            foreach net $track { set track_y($channel,$net) $y }
+            set y [expr {$y + $pitch}]
+        }
+        if {$channel eq "low"} {
+            set rail_y(vdd) [expr {$y + 0.3}]
+            set tap_y(pfet) [expr {$rail_y(vdd) + 0.9}]
+            set gate_line(pfet) [expr {$tap_y(pfet) + 0.6 + $span(pfet)}]
+        }
+        if {$channel eq "strips_n"} {
+            set rail_y(vss) [expr {$y + 0.3}]
+            set tap_y(nfet) [expr {$rail_y(vss) + 0.8}]
+            set gate_line(nfet) [expr {$tap_y(nfet) + 0.6 + $span(nfet)}]
+        }
+    }
+    set y [expr {$y + 0.8}]
+    foreach net $drive_rails {
+        if {$net eq "p_ndrv"} { set y [expr {$y + $side_gap - $drive_pitch}] }
         set rail_y($net) $y
-        set top_y($net) $y
+        set y [expr {$y + $drive_pitch}]
     }
     for {set bit 0} {$bit < 9} {incr bit} {
-        set en_bus_y($bit) [expr {$y + $drive_pitch + $pitch * $bit}]
+        set en_bus_y($bit) [expr {$y + $pitch * $bit}]
     }
     set unit_height [expr {$en_bus_y(8) + $pitch}]
 
-    # Place the groups: side p left, side m mirrored to the right. Widths are between
-    # diffusion edges; the group gap leaves room for both tap ties and the well edge.
-    set margin 2.0
-    set device_gap 0.5
-    set group_gap 2.8
-    set middle_gap 2.6
-    set x $margin
-    set centres {}
     foreach side {p m} {
-        if {$side eq "p"} {
-            set order [concat $groups(pmos) {gap} $groups(nmos)]
-        } else {
-            set order [concat [lreverse $groups(nmos)] {gap} [lreverse $groups(pmos)]]
-        }
-        set side_bounds($side) {}
-        set group_ends($side) [list $x]
-        set first 1
-        foreach entry $order {
-            if {$entry eq "gap"} {
-                lappend group_ends($side) $x
-                set x [expr {$x + $group_gap}]
-                lappend side_bounds($side) [expr {$x - $group_gap / 2}]
-                lappend group_ends($side) $x
-                set first 1
-                continue
+        # Place the devices and run a stub from each strip and gate to its track or rail
+        foreach column $columns cx $column_x {
+            foreach name $column {
+                if {$name eq "-"} { continue }
+                lassign $device($name) cell kind nf strips gate
+                lassign $device_cells($cell) half gate_y strip_bottom diff_bottom
+                set centre [side_x $side $cx]
+                set centre_y [expr {$gate_line($kind) - $gate_y}]
+                place $cell $centre $centre_y
+                set bottom [expr {$centre_y + $strip_bottom + 0.1}]
+                set strip_channel [expr {$kind eq "pfet" ? "low" : "strips_n"}]
+                foreach dx [strip_xs $nf] net $strips {
+                    set sx [expr {$centre + $dx}]
+                    if {$net eq "vdd" || $net eq "vss"} {
+                        set ty $rail_y($net)
+                    } else {
+                        set ty $track_y($strip_channel,$net)
+                        lappend reach($strip_channel,$net) $sx
+                    }
+                    rect metal1 [expr {$sx - 0.115}] $ty [expr {$sx + 0.115}] $bottom
+                    via1 $sx $ty
+                }
+                set gate_channel [expr {$kind eq "pfet" ? "gates_p" : "gates_n"}]
+                if {($gate eq "pdrv" || $gate eq "ndrv") && $kind eq "nfet"} {
+                    set ty $rail_y(${side}_$gate)
+                } else {
+                    set ty $track_y($gate_channel,$gate)
+                    lappend reach($gate_channel,$gate) $centre
+                }
+                rect metal1 [expr {$centre - 0.115}] [expr {$gate_line($kind) - 0.1}] [expr {$centre + 0.115}] $ty
+                via1 $centre $ty
             }
-            lassign $entry name cell nf strips gate
-            lassign $device_cells($cell) half_width gate_y strip_bottom diff_bottom
-            if {!$first} {
-                lappend side_bounds($side) [expr {$x + $device_gap / 2}]
-                set x [expr {$x + $device_gap}]
+        }
+
+        # Cross the rows in the lanes, with a via at every track of the net
+        foreach net $lanes lx $lane_x {
+            if {$net eq "-"} { continue }
+            set x [side_x $side $lx]
+            set ys {}
+            foreach {channel tracks} $channels {
+                if {[info exists track_y($channel,$net)]} {
+                    lappend ys $track_y($channel,$net)
+                    lappend reach($channel,$net) $x
+                }
             }
-            set first 0
-            set centre [expr {$x + $half_width}]
-            set x [expr {$centre + $half_width}]
-            set centre_y [expr {$gate_line - $gate_y}]
-            place $cell $centre $centre_y
-            if {$side eq "m"} { set strips [lreverse $strips] }
-            lappend centres [list $side $name $centre [expr {$centre_y + $strip_bottom}] $nf $strips $gate]
+            if {$net eq "pdrv" || $net eq "ndrv"} { lappend ys $rail_y(${side}_$net) }
+            foreach ty $ys { via1 $x $ty }
+            rect metal1 [expr {$x - 0.13}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.13}] [tcl::mathfunc::max {*}$ys]
         }
-        lappend group_ends($side) $x
-        if {$side eq "p"} {
-            set en_spine_x [expr {$x + $middle_gap / 2}]
-            set x [expr {$x + $middle_gap}]
-        }
-    }
-    set unit_width [expr {$x + $margin}]
 
-    # Draw an nwell and an n-tap strip under each PMOS group, and a p-tap strip under each NMOS group
-    foreach side {p m} {
-        if {$side eq "p"} {
-            lassign $group_ends(p) pmos_left pmos_right nmos_left nmos_right
-        } else {
-            lassign $group_ends(m) nmos_left nmos_right pmos_left pmos_right
+        # Draw an n-tap under the PMOS row and a p-tap under the NMOS row, tied in the
+        # gaps that carry no lane
+        set pmos_left [expr {[lindex $column_x 0] - 0.4}]
+        set pmos_right [expr {[lindex $column_x 6] + 1.9}]
+        set nmos_right [expr {[lindex $column_x end] + 0.3}]
+        set free_gap [lindex $lane_x 2]
+        set taps(pfet) [list $pmos_left $pmos_right [list $free_gap [expr {$pmos_right - 0.3}]]]
+        set taps(nfet) [list $pmos_left $nmos_right [list $free_gap [lindex $lane_x end]]]
+        foreach kind {pfet nfet} {
+            lassign $taps($kind) x1 x2 ties
+            set xs [list [side_x $side $x1] [side_x $side $x2]]
+            set tie_xs {}
+            foreach t $ties { lappend tie_xs [side_x $side $t] }
+            set rail [expr {$kind eq "pfet" ? "vdd" : "vss"}]
+            tap_strip [expr {$kind eq "pfet" ? "n" : "p"}] [tcl::mathfunc::min {*}$xs] \
+                [tcl::mathfunc::max {*}$xs] $tap_y($kind) $rail_y($rail) $tie_xs
         }
-        rect nwell [expr {$pmos_left - 1.3}] [expr {$tap_y - 0.4}] [expr {$pmos_right + 1.3}] [expr {$gate_line + 0.4}]
-        tap_strip n [expr {$pmos_left - 0.885}] [expr {$pmos_right + 0.885}] $tap_y $rail_y(vdd)
-        tap_strip p [expr {$nmos_left - 0.885}] [expr {$nmos_right + 0.885}] $tap_y $rail_y(vss)
-    }
 
-    # Run a stub from every drain, source and gate to its track
-    foreach entry $centres {
-        lassign $entry side name centre strip_bottom nf strips gate
-        foreach dx [strip_xs $nf] net $strips {
-            set sx [expr {$centre + $dx}]
-            if {$net eq "vdd" || $net eq "vss"} {
-                set ty $rail_y($net)
-                set key $net
-            } else {
-                set ty $bottom_y($net)
-                set key ${side}_bottom_$net
-            }
-            rect metal1 [expr {$sx - 0.115}] $ty [expr {$sx + 0.115}] [expr {$strip_bottom + 0.1}]
-            via1 $sx $ty
-            lappend reach($key) $sx
-        }
-        if {$gate eq "pdrv" || $gate eq "ndrv"} {
-            set ty $top_y(${side}_$gate)
-            set key ${side}_$gate
-        } elseif {$gate eq "en"} {
-            set ty $top_y(en)
-            set key en
-        } else {
-            set ty $top_y($gate)
-            set key ${side}_top_$gate
-        }
-        rect metal1 [expr {$centre - 0.115}] [expr {$gate_line - 0.1}] [expr {$centre + 0.115}] $ty
-        via1 $centre $ty
-        lappend reach($key) $centre
-    }
-
-    # Cross the device row at group boundaries
-    foreach side {p m} {
-        foreach {net index} $crossings {
-            if {$side eq "p"} {
-                set cx [lindex $side_bounds(p) end-[expr {$index - 1}]]
-            } else {
-                set cx [lindex $side_bounds(m) [expr {$index - 1}]]
-            }
-            rect metal1 [expr {$cx - 0.115}] $bottom_y($net) [expr {$cx + 0.115}] $top_y($net)
-            via1 $cx $bottom_y($net)
-            via1 $cx $top_y($net)
-            lappend reach(${side}_bottom_$net) $cx
-            lappend reach(${side}_top_$net) $cx
-        }
-    }
-
-    # Place a capacitor under each side, its bottom plate strapped up to the bot track on met3
-    foreach side {p m} {
-        set xs $reach(${side}_bottom_bot)
-        set mx [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
-        place $mim_cell $mx $mim_centre
+        # Place the unit capacitor over the PMOS row, its bottom plate dropping on a via
+        # to the bot track of the PMOS strips, clear of the capacitor as capm.8 requires
+        set mx [side_x $side 4.0]
+        set my [expr {$track_y(low,bot) - 0.19 + 3.175}]
+        place foudra_main_array_mim $mx $my
         set mim_x($side) $mx
-        via2 $mx $bottom_y(bot)
-        rect metal3 [expr {$mx - 0.3}] [expr {$mim_centre + 3.0}] [expr {$mx + 0.3}] [expr {$bottom_y(bot) + 0.19}]
-    }
+        via2 [expr {$mx + 2.9}] $track_y(low,bot)
+        lappend reach(low,bot) [expr {$mx + 2.9}]
 
-    # Place a compensation capacitor on each drive rail over the PMOS groups, the upper
-    # rail's on the left. The offsets keep both pairs off the drive gate stubs at the outer
-    # ends and off the top-plate straps, with room for 1.5 um capacitors. The generator
-    # centres the capacitor 0.73 um left of the cell origin, puts the top-plate met4 over
-    # the centre and a bottom-plate pad 1.66 um wide on the right, where the leg drops.
-    # The top plate reaches its rail on the left through via3 and via2, at least 1.34 um
-    # from the capacitor (capm.11).
-    set slot(p) [expr {[lindex $group_ends(p) 0] + 1.4}]
-    set slot(m) [expr {[lindex $group_ends(m) end] - 10.0}]
-    foreach side {p m} {
-        foreach drive {pdrv ndrv} net {cp cn} {
-            set left $slot($side)
+        # Place the two compensation capacitors over the NMOS strip channel, clear of the
+        # top-plate strap, each dropping on a via to its switch's track. The generator
+        # centres the capacitor 0.73 um left of the cell origin, its bottom plate reaching
+        # 1.5 um either side, and the plates must be 1.2 um apart (capm.2b). The top plate
+        # rises on met4 to its rail.
+        set cy [expr {($track_y(strips_n,cp) + $track_y(strips_n,cn)) / 2}]
+        foreach drive {ndrv pdrv} net {cn cp} offset {3.0 7.21} {
+            set c [expr {$mx + $offset}]
             set ry $rail_y(${side}_$drive)
-            place $compensation_cell [expr {$left + $compensation_size / 2 + 0.73}] $ry
-            set leg [expr {$left + $compensation_size + 0.83}]
-            rect metal3 [expr {$leg - 0.2}] [expr {$bottom_y($net) - 0.19}] [expr {$leg + 0.2}] $ry
-            via2 $leg $bottom_y($net)
-            lappend reach(${side}_bottom_$net) $leg
-            set tie [expr {$left - 2.1}]
-            via2 $tie $ry
-            via3 [expr {$tie + 0.5}] $ry
-            rect metal3 [expr {$tie - 0.19}] [expr {$ry - 0.19}] [expr {$tie + 0.69}] [expr {$ry + 0.19}]
-            rect metal4 [expr {$tie + 0.3}] [expr {$ry - 0.2}] [expr {$left + $compensation_size / 2}] [expr {$ry + 0.2}]
-            set slot($side) [expr {$left + $compensation_pitch}]
+            place foudra_main_array_compensation_mim $c $cy
+            via2 [expr {$c + 0.45}] $track_y(strips_n,$net)
+            lappend reach(strips_n,$net) [expr {$c + 0.45}]
+            set tx [expr {$c - 0.73}]
+            rect metal4 [expr {$tx - 0.2}] $cy [expr {$tx + 0.2}] [expr {$ry + 0.2}]
+            via3 $tx $ry
+            via2 $tx $ry
+            rect metal3 [expr {$tx - 0.25}] [expr {$ry - 0.25}] [expr {$tx + 0.25}] [expr {$ry + 0.25}]
         }
+
+        # Join the en tracks to the spine
+        lappend reach(gates_p,en) $en_spine_x
+        lappend reach(gates_n,en) $en_spine_x
+
+        # Draw each track between its outermost stubs, and check that no two nets of a track meet
+        foreach {channel tracks} $channels {
+            foreach track $tracks {
+                set spans {}
+                foreach net $track {
+                    if {![info exists reach($channel,$net)]} { continue }
+                    set xs $reach($channel,$net)
+                    set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}]
+                    set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.18}]
+                    foreach other_span $spans {
+                        lassign $other_span other o1 o2
+                        if {$x1 < $o2 + 0.14 && $o1 < $x2 + 0.14} {
+                            error "side $side, $channel: $net ($x1 to $x2) and $other ($o1 to $o2) overlap on one track"
+                        }
+                    }
+                    lappend spans [list $net $x1 $x2]
+                    set ty $track_y($channel,$net)
+                    rect metal2 $x1 [expr {$ty - $track_width / 2}] $x2 [expr {$ty + $track_width / 2}]
+                }
+            }
+        }
+        array unset reach
     }
 
-    # Draw each local track between its outermost stubs
-    foreach key [array names reach] {
-        if {[lsearch {vdd vss} $key] >= 0} { continue }
-        set xs $reach($key)
-        if {$key eq "en"} {
-            lappend xs $en_spine_x
-            set ty $top_y(en)
-        } elseif {[regexp {^([pm])_(pdrv|ndrv)$} $key]} {
-            continue
-        } elseif {[regexp {^([pm])_bottom_(.*)$} $key -> side net]} {
-            set ty $bottom_y($net)
-        } else {
-            regexp {^([pm])_top_(.*)$} $key -> side net
-            set ty $top_y($net)
-        }
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.18}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.18}]
-        rect metal2 $x1 [expr {$ty - $track_width / 2}] $x2 [expr {$ty + $track_width / 2}]
-    }
+    # Draw one nwell over both PMOS rows, out to the cell edges so that abutted units merge
+    rect nwell -0.05 [expr {$tap_y(pfet) - 0.4}] [expr {$unit_width + 0.05}] [expr {$gate_line(pfet) + 0.4}]
 
     # Run the global rails across the whole cell, so that abutted units join
     foreach net {vdd vss} {
         rect metal2 0 [expr {$rail_y($net) - $rail_width / 2}] $unit_width [expr {$rail_y($net) + $rail_width / 2}]
     }
-    foreach net {p_pdrv p_ndrv m_pdrv m_ndrv} {
+    foreach net $drive_rails {
         rect metal2 0 [expr {$rail_y($net) - $track_width / 2}] $unit_width [expr {$rail_y($net) + $track_width / 2}]
     }
 
-    # Run the en spine from the local track up through the bus, where the array picks its bit with one via
-    rect metal1 [expr {$en_spine_x - 0.115}] $top_y(en) [expr {$en_spine_x + 0.115}] [expr {$en_bus_y(8) + 0.18}]
-    via1 $en_spine_x $top_y(en)
-    set mim_place [list $mim_x(p) $mim_x(m) $mim_centre]
+    # Run the en spine from the PMOS gate channel up through the bus, where the array picks its bit with one via
+    rect metal1 [expr {$en_spine_x - 0.115}] $track_y(gates_p,en) [expr {$en_spine_x + 0.115}] [expr {$en_bus_y(8) + 0.18}]
+    via1 $en_spine_x $track_y(gates_p,en)
+    via1 $en_spine_x $track_y(gates_n,en)
+    set mim_place [list $mim_x(p) $mim_x(m) $my]
 }
 
 # Rails-only cell for an empty slot
 proc draw_empty {} {
-    global unit_width rail_y track_width rail_width
+    global unit_width rail_y track_width rail_width drive_rails
     load foudra_main_array_empty
     snap internal
     foreach net {vdd vss} {
         rect metal2 0 [expr {$rail_y($net) - $rail_width / 2}] $unit_width [expr {$rail_y($net) + $rail_width / 2}]
     }
-    foreach net {p_pdrv p_ndrv m_pdrv m_ndrv} {
+    foreach net $drive_rails {
         rect metal2 0 [expr {$rail_y($net) - $track_width / 2}] $unit_width [expr {$rail_y($net) + $track_width / 2}]
     }
 }
@@ -424,7 +433,8 @@ set columns [llength [lindex $grid 0]]
 # Keep a static bar between any two drive bars, so that the phases do not couple
 set bars {p_pdrv vss p_ndrv vdd m_pdrv en8 m_ndrv en7 en6 en5 en4 en3 en2 en1 en0}
 set bar_pitch 1.2
-set bar_x0 [expr {-$bar_pitch * [llength $bars]}]
+# Keep the bars 1.2 um clear of the unit capacitors' bottom plates in the first column (capm.2b_a)
+set bar_x0 [expr {-$bar_pitch * [llength $bars] - 1.0}]
 lassign $mim_place mim_xp mim_xm mim_y
 set strap_width 4.0
 set strap_offset -0.73

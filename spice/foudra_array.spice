@@ -40,23 +40,23 @@ xunit29 p_pdrv p_ndrv m_pdrv m_ndrv en[1] top_p top_m vdd vss foudra_unit
 xunit30 p_pdrv p_ndrv m_pdrv m_ndrv en[0] top_p top_m vdd vss foudra_unit
 
 * Wire load estimates, taken from the capacitance extraction of the drawn main array:
-* about 1.7 mm of met1/met2 for each drive rail, an enable bus that runs past every
+* about 1.1 mm of met2 for each drive rail, an enable bus that runs past every
 * unit, and the met4 top-plate straps. Only the straps' capacitance to ground is kept,
 * because their coupling to the bottom plates lies across the unit capacitors.
-cwire_p_pdrv p_pdrv vss 345f
-cwire_p_ndrv p_ndrv vss 345f
-cwire_m_pdrv m_pdrv vss 335f
-cwire_m_ndrv m_ndrv vss 335f
-cwire_top_p top_p vss 125f
-cwire_top_m top_m vss 115f
-cwire_en8 en[8] vss 385f
-cwire_en7 en[7] vss 470f
-cwire_en6 en[6] vss 470f
-cwire_en5 en[5] vss 470f
-cwire_en4 en[4] vss 470f
-cwire_en3 en[3] vss 470f
-cwire_en2 en[2] vss 470f
-cwire_en1 en[1] vss 435f
-cwire_en0 en[0] vss 320f
+cwire_p_pdrv p_pdrv vss 320f
+cwire_p_ndrv p_ndrv vss 340f
+cwire_m_pdrv m_pdrv vss 300f
+cwire_m_ndrv m_ndrv vss 310f
+cwire_top_p top_p vss 80f
+cwire_top_m top_m vss 70f
+cwire_en8 en[8] vss 275f
+cwire_en7 en[7] vss 315f
+cwire_en6 en[6] vss 315f
+cwire_en5 en[5] vss 315f
+cwire_en4 en[4] vss 315f
+cwire_en3 en[3] vss 315f
+cwire_en2 en[2] vss 315f
+cwire_en1 en[1] vss 285f
+cwire_en0 en[0] vss 215f
 
 .ends foudra_array

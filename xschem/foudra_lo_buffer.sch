@@ -695,7 +695,7 @@ N 1280 0 1260 0 {lab=p_p3}
 C {devices/lab_pin.sym} 1260 0 0 0 {name=l163 sig_type=std_logic lab=p_p3}
 N 1320 0 1340 0 {lab=vdd}
 C {devices/lab_pin.sym} 1340 0 0 1 {name=l164 sig_type=std_logic lab=vdd}
-T {20/40: about 340 fF of rail wire, 31 fixed
+T {20/40: about 320 fF of rail wire, 31 fixed
 inverters and up to 31 compensation
 MIMs, about 500 fF} 1350 -25 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 160 0 0 {name=M42
@@ -716,7 +716,7 @@ N 1320 160 1340 160 {lab=vss}
 C {devices/lab_pin.sym} 1340 160 0 1 {name=l168 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 700 0 0 {name=M43
 L=0.15
-W=1.05
+W=2
 nf=1
 mult=1
 model=pfet_01v8
@@ -730,13 +730,10 @@ N 380 700 360 700 {lab=p_nset}
 C {devices/lab_pin.sym} 360 700 0 0 {name=l171 sig_type=std_logic lab=p_nset}
 N 420 700 440 700 {lab=vdd}
 C {devices/lab_pin.sym} 440 700 0 1 {name=l172 sig_type=std_logic lab=vdd}
-T {0.52/1.05, weaker than the PMOS chain:
-delays the NMOS drive by the extra delay
-of the unit's PMOS gate path, so that
-both edges get about the same non-overlap} 450 675 0 0 0.25 0.25 {}
+T {1/2} 450 675 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 860 0 0 {name=M44
 L=0.15
-W=0.52
+W=1
 nf=1
 mult=1
 model=nfet_01v8
@@ -1167,7 +1164,7 @@ N 1280 2000 1260 2000 {lab=m_p3}
 C {devices/lab_pin.sym} 1260 2000 0 0 {name=l275 sig_type=std_logic lab=m_p3}
 N 1320 2000 1340 2000 {lab=vdd}
 C {devices/lab_pin.sym} 1340 2000 0 1 {name=l276 sig_type=std_logic lab=vdd}
-T {20/40: about 340 fF of rail wire, 31 fixed
+T {20/40: about 320 fF of rail wire, 31 fixed
 inverters and up to 31 compensation
 MIMs, about 500 fF} 1350 1975 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 2160 0 0 {name=M70
@@ -1188,7 +1185,7 @@ N 1320 2160 1340 2160 {lab=vss}
 C {devices/lab_pin.sym} 1340 2160 0 1 {name=l280 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 2700 0 0 {name=M71
 L=0.15
-W=1.05
+W=2
 nf=1
 mult=1
 model=pfet_01v8
@@ -1202,13 +1199,10 @@ N 380 2700 360 2700 {lab=m_nset}
 C {devices/lab_pin.sym} 360 2700 0 0 {name=l283 sig_type=std_logic lab=m_nset}
 N 420 2700 440 2700 {lab=vdd}
 C {devices/lab_pin.sym} 440 2700 0 1 {name=l284 sig_type=std_logic lab=vdd}
-T {0.52/1.05, weaker than the PMOS chain:
-delays the NMOS drive by the extra delay
-of the unit's PMOS gate path, so that
-both edges get about the same non-overlap} 450 2675 0 0 0.25 0.25 {}
+T {1/2} 450 2675 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2860 0 0 {name=M72
 L=0.15
-W=0.52
+W=1
 nf=1
 mult=1
 model=nfet_01v8
