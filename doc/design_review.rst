@@ -58,7 +58,8 @@ the specification added cases 9 and 10; nothing was simulated for it.
      - Non-overlap is taken from the NMOS gate crossing its threshold to the PMOS gate
        crossing vdd less its threshold. The thresholds come from kit devices in the
        testbench biased at 100 nA per square.
-     - unit bench rows nonoverlap_min and nonoverlap_max at every corner; planted fault
+     - unit bench rows nonoverlap_min and nonoverlap_max at every corner, on unit 30 of
+       the drawn array; lo_buffer bench row rail_dead_time and its planted fault
        split_outputs_swapped
    * - 7
      - 320 ns of the whole circuit at about 270 steps a cycle takes 17 to 35 minutes, and CI

@@ -640,3 +640,24 @@ so neither explains the difference, which stays open. The spread of the non-over
 corners is the one that Falling-edge non-overlap still long at ss_cold describes, and a
 dead time that follows gate delays cannot hold 10 ps at ff and 85 C and 60 ps at ss_cold
 on this unit.
+
+INL under mismatch after the column floorplan
+---------------------------------------------
+
+With the unit drawn in columns and both rail chains evened (trim code 5), the CI run gave a
+nominal INL of 0.95 LSB at tt and 0.92 to 1.00 LSB over the six mismatch samples, so sample
+2 misses the row inl by 0.0035 LSB. The single-row unit had given 0.74 nominal and 0.64 to
+0.79 over the same samples. The cause is not analysed yet, and the row stands in the list of
+open items.
+
+Trim search cannot separate codes 4 and 5
+-----------------------------------------
+
+``make trim`` on the present circuit found steps of -0.098, +0.046 and +0.339 degree at trim
+codes 4, 5 and 6 and recorded code 5. The CI search, which runs only those three codes in a
+transient of its own, found +0.007, +0.109 and +0.135 degree, so it took code 4 as the best
+and trim_recorded missed. The same code's step moved by up to 0.2 degree with its place in
+the transient, against 0.07 degree in an earlier pair of searches, and by more than the step
+changes from one code to the next near the best code. The fix is a trim bench whose pairs
+settle further before they are measured, or that measures each pair twice; it is not made
+yet, and the row stands in the list of open items.

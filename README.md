@@ -33,22 +33,22 @@ clean clone of this design, 2026-12-21, 79 minutes), which ended in SIGNOFF OPEN
 row that failed stands in `signoff/pending`. The transistor rows of the specification come
 from the whole circuit with the drawn array, extracted (capacitance only), as both the main
 and the peaking array, every other block as transistors from its schematic, and the decoder
-as kit standard cells. The block rows come from each block's schematic, except the array
-rows, which hold the extracted array for both arrays. The drawn array's own configuration
+as kit standard cells. The block rows come from each block's schematic, except the unit
+and array rows, which hold the extracted array. The drawn array's own configuration
 (`signoff/foudra_main_array.toml`) passed in the same run: no DRC error in either deck, LVS
-matched, and a switch resistance of 9.48 ohm at ss_cold against 10 (extracted layout).
+matched, and a switch resistance of 9.46 ohm at ss_cold against 10 (extracted layout).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| pout: output power at code 62 | at least 13 dBm | 15.13 | 12.65 | 12.24 | 16.53 | missed, open |
-| efficiency_full: efficiency at code 62 | at least 30 % | 28.3 | 23.5 | 21.3 | 30.1 | missed, open |
-| efficiency_backoff: efficiency at code 31 | at least 22 % | 18.5 | 16.4 | 14.6 | 19.9 | missed, open |
-| efficiency_backoff_stretch | at least 28 % at tt | 18.5 | | | | missed (stretch) |
-| supply_power: supply power at code 62 | at most 120 mW at tt | 115.0 | | | | met |
-| inl: static AM-AM INL, 6 mismatch samples at tt | at most 1 LSB | 0.79 (samples 0.64 to 0.79) | | | | met |
-| inl_corners: INL at each corner, nominal (own, stretch) | at most 1 LSB | 0.74 | 2.26 | 2.25 | 0.68 | missed (stretch) |
-| ampm: AM-PM peak to peak, trim code held | at most 8 deg | 15.3 | 38.1 | 30.6 | 7.8 | missed, open |
-| ampm_untrimmed: AM-PM at trim code 4 | printed | 15.3 | | | | printed |
+| pout: output power at code 62 | at least 13 dBm | 15.20 | 12.29 | 12.69 | 16.54 | missed, open |
+| efficiency_full: efficiency at code 62 | at least 30 % | 30.6 | 23.5 | 24.4 | 32.3 | missed, open |
+| efficiency_backoff: efficiency at code 31 | at least 22 % | 20.7 | 17.5 | 17.1 | 21.8 | missed, open |
+| efficiency_backoff_stretch | at least 28 % at tt | 20.7 | | | | missed (stretch) |
+| supply_power: supply power at code 62 | at most 120 mW at tt | 108.2 | | | | met |
+| inl: static AM-AM INL, 6 mismatch samples at tt | at most 1 LSB | 1.0035 (samples 0.92 to 1.0035, nominal 0.95) | | | | missed, open |
+| inl_corners: INL at each corner, nominal (own, stretch) | at most 1 LSB | 0.95 | 3.98 | 2.41 | 0.71 | missed (stretch) |
+| ampm: AM-PM peak to peak, trim code held | at most 8 deg | 21.2 | 36.6 | 32.1 | 14.6 | missed, open |
+| ampm_untrimmed: AM-PM at trim code 4 | printed | 19.5 | | | | printed |
 | function_typical: rising steps at tt | at least 15 | 15 | | | | met |
 | function: rising steps | at least 15 | 15 | 15 | 15 | 15 | met |
 | model_agreement, evm, decoder rows | | | | | | not built |
@@ -66,39 +66,39 @@ The project's own rows from the same run:
 | delay_line_swing | at least 90 % | 99.97 | 99.85 | 99.78 | 100.0 | met |
 | antiphase_skew | at most 5 ps | 2.9 | 7.7 | 6.2 | 2.4 | missed, open |
 | enable_delay_change | at most 2 ps | 11.9 | 24.8 | 19.5 | 7.2 | missed, open |
+| rail_dead_time | at least 30 ps | 52.7 | 81.1 | 73.9 | 39.5 | met |
 | lo_gate_pulse_min | at least 90 % | 99.9 | 99.2 | 98.9 | 99.5 | met |
 | lo_gate_runts, lo_gate_stray_pulses | 0 | 0 | 0 | 0 | 0 | met |
 | lo_gate_duty_change | -1 to 1 % | -0.03 | 0.38 | -0.52 | 0.24 | met |
 | lo_gate_delay | at most 150 ps | 77.5 | 109.5 | 107.4 | 57.1 | met |
 | lo_gate_stopped_current | at most 1000 nA | 47.6 | 44.9 | 66.9 | 32.9 | met |
 | lo_gate_pulses, lo_gate_input_cap, lo_gate_stopped_level | at least 7, at most 30 fF, at most 50 mV | 7, 18.6, 2.9 | 7, 17.0, 2.7 | 7, 18.1, 3.3 | 7, 18.9, 2.6 | met |
-| nonoverlap_min | at least 10 ps | 28.9 | 63.8 | 45.0 | 17.4 | met |
-| nonoverlap_min_hot: ff_cold at 85 C | at least 10 ps | | | | 10.25 | met |
-| nonoverlap_max | at most 60 ps | 33.0 | 77.2 | 60.1 | 18.2 | missed, open |
+| nonoverlap_min | at least 10 ps | 11.5 | 58.3 | 27.6 | 4.4 | missed, open |
+| nonoverlap_min_hot: ff_cold at 85 C | at least 10 ps | | | | -12.4 | missed, open |
+| nonoverlap_max | at most 60 ps | 40.8 | 120.1 | 70.5 | 32.1 | missed, open |
 | switch_resistance | at most 10 ohm | 7.70 | 9.48 | 9.46 | 6.43 | met |
-| array_ampm_main | at most 4 deg | 10.6 | 26.8 | 21.4 | 6.2 | missed, open |
-| array_ampm | at most 8 deg | 15.2 | 38.1 | 30.4 | 7.5 | missed, open |
-| trim_recorded | 0 at tt | 0 (steps -0.25, +0.01, +0.42 deg at codes 2, 3, 4) | | | | met |
+| array_ampm_main | at most 4 deg | 13.3 | 26.2 | 21.1 | 9.4 | missed, open |
+| array_ampm | at most 8 deg | 19.0 | 35.9 | 30.5 | 12.1 | missed, open |
+| trim_recorded | 0 at tt | -1 (steps +0.01, +0.11, +0.14 deg at codes 4, 5, 6) | | | | missed, open |
 
-The non-overlap rows come from the unit testbench on the schematic unit, and
-nonoverlap_min_hot holds only 0.25 ps of margin there; the drawn unit's threshold
-non-overlap is not measured (open item nonoverlap_drawn).
+The non-overlap rows come from the unit testbench on unit 30 of the drawn array
+(extracted). On the schematic unit they were met; the drawn unit's side m falling edge is
+the short one (Design failures, "Non-overlap of the drawn unit").
 
-The planted faults: the LO buffer's split outputs swapped fails nonoverlap_min, and the
-drawn array's bottom-plate vias left out fails LVS in its own configuration.
+The planted faults: the LO buffer's split outputs swapped fails rail_dead_time, and the
+drawn array's bottom-plate via left out fails LVS in its own configuration.
 
-The whole circuit does its job at every corner (15 rising steps), meets INL under mismatch
-and the supply power, and meets AM-PM and full-power efficiency at ff_cold only. It misses
-the power at the slow corners, both efficiency rows and AM-PM. The cause is the drawn unit:
-each unit side carries about 99 fF of its own wiring on the nets that switch every LO
-period (capacitance extraction of the drawn array), which by hand arithmetic costs up to
-about 18 mW an array at full power, and weakens the AM-PM compensation (Main array layout,
-"Inner nodes of a unit"). The wiring study (`make wiring`) reproduces the extracted
-arrays' efficiency within about 2 points with that wiring put on the schematic unit, and
-with a compact unit's wiring meets pout at every corner but still misses the efficiency
-rows at the slow corners. The next step is a unit floorplan that takes
-that wiring out. Each row that is not met stands in `signoff/pending` with its reason, and
-the Design failures document records every attempt with its figures.
+The whole circuit does its job at every corner (15 rising steps), meets the supply power,
+and meets full-power efficiency at tt and ff_cold. INL under mismatch misses by 0.0035 LSB in one of the six samples. It misses the power at the
+slow corners, both efficiency rows at the slow corners (and code 31 at every corner),
+AM-PM, and the non-overlap of the drawn unit. The unit is now drawn in nine columns a side
+(Main array layout, "Unit cell"), which cut each unit side's inner wiring from about 99 to
+about 60 fF, halved the array's area and raised the efficiency at the slow corners by 2 to
+3.5 points on the array testbench (Design failures, "Unit drawn in columns"). What remains
+at the slow corners is the charge that every switching unit moves each period on its
+gates, its bottom plates and its wiring, and the drive rails that the LO buffers swing. Each row that is not met stands
+in `signoff/pending` with its reason, and the Design failures document records every
+attempt with its figures.
 
 ## Getting started
 
@@ -121,7 +121,7 @@ Other targets:
 | `make mismatch` | the whole circuit at tt with the 6 mismatch samples of the inl row and the nominal run (7 runs of about 2.9 GB, six at once) |
 | `make trim` | the full trim search at tt, which writes the best code into `params/trim.spice` |
 | `make crossed` | the short testbenches at the crossed corners, and the table in `doc/crossed_corners.rst` |
-| `make wiring` | the wiring study: the array testbench at the four corners on schematic arrays whose units carry the drawn unit's inner wiring, or that of a compact floorplan (`studies/wiring.toml`) |
+| `make wiring` | the wiring study: the array testbench at the four corners on schematic arrays whose units carry the inner wiring of the single-row unit drawn before, or that of a compact floorplan (`studies/wiring.toml`) |
 | `make layout` | draws the array in Magic (`build/layout/foudra_main_array.gds`), which serves as the main and the peaking array |
 
 ## Sign-off
@@ -155,9 +155,9 @@ The corners are:
 |---|---|---|
 | network | `benches/network.sp` | AC: load that each array side sees at 900 MHz, network efficiency |
 | delay_line | `benches/delay_line.sp` | delay per trim code on both edges, step, duty, swing |
-| lo_buffer | `benches/lo_buffer.sp` | true and complement skew, drive edges with all enables low and high |
+| lo_buffer | `benches/lo_buffer.sp` | true and complement skew, dead time between the drive rails, drive edges with all enables low and high |
 | lo_gate | `benches/lo_gate.sp` | whole pulses at every start and stop of the peaking LO gate, duty, delay, stopped current |
-| unit | `benches/unit.sp` | non-overlap at the switch gates, switch on-resistance |
+| unit | `benches/unit.sp` | threshold non-overlap at the switch gates of unit 30 of the drawn array (extracted, every unit on), on-resistance of the schematic unit |
 | array | `benches/array.sp` | both LO paths, both arrays (the extracted drawn array) and the output network with static codes 3, 17, 31 and 62: output phase per code, plate and gate timing of main unit 30 |
 | main_array | `benches/main_array.sp` | switch resistance of the drawn array alone (its own configuration) |
 | whole | `benches/whole.sp` | the whole circuit through 16 codes: power, efficiency, INL, AM-PM |
@@ -173,15 +173,14 @@ that a shorter window would have to show. The decoder runs as kit standard cells
 transistor level on its own supply, with kit buffers driving the enable buses, so the
 efficiency counts the LO gates, LO buffers, delay lines and arrays only.
 
-With both arrays extracted a whole-circuit run holds 2.94 GB (peak resident size from
-`/usr/bin/time`, `signoff sim signoff/foudra.toml whole` at the four corners on
-2026-12-21, trim code 5), and those runs took 26 to 32 minutes of wall time with five
-simulations at once on this machine (the four corners and `make trim`). The first cut, on schematic arrays
+With both arrays extracted a whole-circuit run holds about 2.9 GB: 2.94 GB peak resident
+size from `/usr/bin/time` on the single-row unit drawn before (`signoff sim
+signoff/foudra.toml whole` at the four corners, 2026-12-21), where those runs took 26 to 32
+minutes of wall time with five simulations at once on this machine, and 2.93 GB read from
+the process table on the unit drawn in columns. The first cut, on schematic arrays
 with 50 fF rail estimates, took 12 minutes and 1.9 GB alone. `make signoff` therefore runs
-six simulations at once. In the CI run above the whole-circuit runs took 27 to 30 minutes
-each in two waves, the trim bench (26 code windows in one transient) started after the
-first wave and took 47 minutes, and `.ci/run` took 79 minutes on 8 cores, over the 45-minute
-aim.
+six simulations at once. In the CI run above the spec check took 75 minutes and `.ci/run`
+79 minutes on 8 cores, over the 45-minute aim; the time of each run in it was not read.
 
 ## Trim
 
@@ -190,26 +189,26 @@ trim bench at tt with every code 0 to 7: one transient steps the trim through pa
 windows at 31 and 35 and takes the phase step between them, and `scripts/trim.py record`
 writes the code with the smallest step into `params/trim.spice`, which every testbench
 reads. CI runs the same bench with the recorded code and its two neighbours, and the row
-trim_recorded fails when the recorded code is no longer the best of the three.
+trim_recorded fails when the recorded code is no longer the best of the three. In the CI run
+above it failed: the three codes' steps moved by up to 0.2 degree against the full search,
+so code 4 came out best (Design failures, "Trim search cannot separate codes 4 and 5").
 
-The code now recorded, 3, came from `make trim` on the present circuit (both arrays
-extracted), run on 2026-12-21 on this machine: 52 minutes of wall time, alone for its last
-20 minutes and beside four whole-circuit runs before, with a peak of 3.8 GB (peak resident
-size from `/usr/bin/time`). The phase steps from code 31 to code 35 were, for trim codes 0
-to 7: -0.71, -0.27, -0.22, +0.02, +0.31, +0.27, +0.56 and +0.59 degree, so code 3 is best by
-0.2 degree over its neighbours; the step from code 4 to 5 runs against the trend by 0.05
-degree, within the 0.07 degree by which one code's step moved with its place in the
-transient in an earlier pair of searches. The same search printed 15.2 degrees of AM-PM at
-trim code 4 (ampm_untrimmed). The code recorded before, 5, came from a search on the
-first-cut circuit (schematic arrays), and with the drawn main array beside a schematic
-peaking array the steps had stood near 3.8 degrees at every code.
+The code now recorded, 5, came from `make trim` on the present circuit (the unit drawn in
+columns, both arrays extracted), run on 2026-12-21 on this machine: 64 minutes of wall
+time beside other simulations, with a peak of 3.81 GB (peak resident size from
+`/usr/bin/time`). The phase steps from code 31 to code 35 were, for trim codes 0 to 7:
+-0.89, -0.77, -0.46, -0.18, -0.10, +0.05, +0.34 and +0.32 degree, so code 5 is best by
+0.05 degree over code 4; the step from code 6 to 7 runs against the trend by 0.02 degree,
+within the 0.07 degree by which one code's step moved with its place in the transient in
+an earlier pair of searches. The same search printed 19.5 degrees of AM-PM at trim code 4
+(ampm_untrimmed). The code recorded before, 3, came from the search on the single-row unit.
 
 ## Sources
 
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: `foudra_lo_gate`, `foudra_delay_line`, `foudra_lo_buffer`, `foudra_unit` |
-| `spice/` | levels above: `foudra_array` (schematic, with wire loads from the extraction, the load in the unit and LO buffer testbenches), `foudra_main_array` (the drawn array's schematic), `foudra_core`, `foudra_output_network` |
+| `spice/` | levels above: `foudra_array` (schematic, with wire loads from the extraction, the load in the LO buffer testbench), `foudra_main_array` (the drawn array's schematic), `foudra_core`, `foudra_output_network` |
 | `layout/foudra_main_array.tcl` | the array (main and peaking), drawn common-centroid by a Magic script with the kit's device generators |
 | `rtl/foudra_decoder.sv` | the ACW decoder |
 | `synth/`, `scripts/yosys_to_spice.py` | decoder synthesis to sky130_fd_sc_hd and its SPICE netlist |
