@@ -29,8 +29,9 @@ the earlier plate edges of the higher codes, which are the main source of AM-PM.
 ## Results
 
 Every figure below comes from one `signoff run` of `signoff/foudra.toml` (`.ci/run` on a
-clean clone of this design, 2026-12-21, 79 minutes), which ended in SIGNOFF OPEN: every
-row that failed stands in `signoff/pending`. The transistor rows of the specification come
+clean clone of this design, 2026-12-21, 79 minutes). It ended in SIGNOFF FAIL only
+because two rows that it failed, inl and trim_recorded, were not yet listed in
+`signoff/pending`; they are listed now, so every row that failed stands there. The transistor rows of the specification come
 from the whole circuit with the drawn array, extracted (capacitance only), as both the main
 and the peaking array, every other block as transistors from its schematic, and the decoder
 as kit standard cells. The block rows come from each block's schematic, except the unit
@@ -82,23 +83,23 @@ The project's own rows from the same run:
 | trim_recorded | 0 at tt | -1 (steps +0.01, +0.11, +0.14 deg at codes 4, 5, 6) | | | | missed, open |
 
 The non-overlap rows come from the unit testbench on unit 30 of the drawn array
-(extracted). On the schematic unit they were met; the drawn unit's side m falling edge is
-the short one (Design failures, "Non-overlap of the drawn unit").
+(extracted). In the CI run before this one, on the schematic unit, nonoverlap_min and
+nonoverlap_min_hot were met; the drawn unit's side m falling edge is the short one (Design
+failures, "Non-overlap of the drawn unit").
 
 The planted faults: the LO buffer's split outputs swapped fails rail_dead_time, and the
 drawn array's bottom-plate via left out fails LVS in its own configuration.
 
 The whole circuit does its job at every corner (15 rising steps), meets the supply power,
-and meets full-power efficiency at tt and ff_cold. INL under mismatch misses by 0.0035 LSB in one of the six samples. It misses the power at the
-slow corners, both efficiency rows at the slow corners (and code 31 at every corner),
-AM-PM, and the non-overlap of the drawn unit. The unit is now drawn in nine columns a side
-(Main array layout, "Unit cell"), which cut each unit side's inner wiring from about 99 to
-about 60 fF, halved the array's area and raised the efficiency at the slow corners by 2 to
-3.5 points on the array testbench (Design failures, "Unit drawn in columns"). What remains
-at the slow corners is the charge that every switching unit moves each period on its
-gates, its bottom plates and its wiring, and the drive rails that the LO buffers swing. Each row that is not met stands
-in `signoff/pending` with its reason, and the Design failures document records every
-attempt with its figures.
+and meets full-power efficiency at tt and ff_cold. INL under mismatch misses by 0.0035 LSB
+in one of the six samples. It misses the power at the slow corners, the full-power
+efficiency at the slow corners, the efficiency at code 31 at every corner, AM-PM, and the
+non-overlap of the drawn unit. The unit is now drawn in nine columns a side (Main array
+layout, "Unit cell"), which cut each unit side's inner wiring from about 99 to about 60 fF,
+halved the array's area and raised the efficiency at the slow corners by 2 to 3.5 points
+on the array testbench (Design failures, "Unit drawn in columns"). Each row that is not met
+stands in `signoff/pending` with its reason, and the Design failures document records
+every attempt with its figures.
 
 ## Getting started
 
