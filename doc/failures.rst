@@ -626,7 +626,7 @@ ff_cold    25.5, 32.1 ps       15.7, 4.4 ps
 ff, 85 C   6.0, 14.9 ps        -1.3, -12.4 ps
 =========  ==================  ==================
 
-Side m's falling edge is 10 to 35 ps shorter than side p's, so nonoverlap_min (4.4 ps at
+Side m's falling edge is 11 to 35 ps shorter than side p's, so nonoverlap_min (4.4 ps at
 ff_cold) and nonoverlap_min_hot (-12.4 ps) now miss, and nonoverlap_max misses at
 ss_cold (120.1 ps) as before. The drawn sides differ in their rails: side m's drive rails
 carry 299 and 310 fF and side p's 322 and 342 fF, and each side's lanes reach its own pair.
