@@ -541,7 +541,8 @@ capacitors lie over the devices (Main array layout, "Unit cell"). The unit shran
 53.56 by 42.22 um to 28.20 by 35.50 um and the array from 79938 to 38318 um2. The
 capacitance extraction (``signoff run signoff/foudra_main_array.toml``, extracted layout,
 unit 30) gives each side 6.0 fF on pa, 5.9 on na, 9.1 on pg, 8.5 on ng, 16.7 on the bottom
-plate, 3.6 and 3.9 on px and nx and 3.2 on cp and cn, about 60 fF against 99 fF before. The
+plate, 3.6 and 3.9 on px and nx and 2.7 and 3.7 on cp and cn, about 60 fF against 99 fF
+before. The
 drive rails fell less, from 333 to 366 fF to 299 to 342 fF, though their met2 is now about
 1.1 mm long against 1.7 mm before.
 
@@ -587,8 +588,8 @@ for 16.8 mW. The LO path alone is thus about a quarter of the supply at code 31,
 row efficiency_backoff allows 22 mW in all for that output. This split was not repeated on
 the unit drawn in columns.
 
-The non-overlap of unit 30 (side p, the
-same reading) was, on the rising and the falling output edge over the four codes:
+The non-overlap of unit 30 (side p, the same reading) was, on the rising and the falling
+output edge over the four codes:
 
 =========  ==========================  ==========================  ==========================
 Corner     Attempt 13                  Attempt 14                  Attempt 15
