@@ -96,8 +96,11 @@ in one of the six samples. It misses the power at the slow corners, the full-pow
 efficiency at the slow corners, the efficiency at code 31 at every corner, AM-PM, and the
 non-overlap of the drawn unit. The unit is now drawn in nine columns a side (Main array
 layout, "Unit cell"), which cut each unit side's inner wiring from about 99 to about 60 fF,
-halved the array's area and raised the efficiency at the slow corners by 2 to 3.5 points
-on the array testbench (Design failures, "Unit drawn in columns"). Each row that is not met
+and halved the array's area (Design failures, "Unit drawn in columns"). Against the CI run
+of the single-row unit, the efficiency rose by 0.0 to 3.1 points at code 62 and 1.1 to 2.5
+points at code 31, the power at ss_hot by 0.45 dB and the AM-PM at ss_cold fell from 38.1
+to 36.6 degrees, while the power at ss_cold fell by 0.36 dB, the AM-PM at tt rose from
+15.3 to 21.2 degrees and the INL under mismatch from 0.79 to 1.0035 LSB. Each row that is not met
 stands in `signoff/pending` with its reason, and the Design failures document records
 every attempt with its figures.
 
