@@ -730,7 +730,9 @@ N 380 700 360 700 {lab=p_nset}
 C {devices/lab_pin.sym} 360 700 0 0 {name=l171 sig_type=std_logic lab=p_nset}
 N 420 700 440 700 {lab=vdd}
 C {devices/lab_pin.sym} 440 700 0 1 {name=l172 sig_type=std_logic lab=vdd}
-T {1/2} 450 675 0 0 0.25 0.25 {}
+T {1/2, as the PMOS chain: the weaker 0.52/1.05
+that suited the schematic unit left the drawn
+unit 4 ps of non-overlap at ff_cold} 450 675 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 860 0 0 {name=M44
 L=0.15
 W=1
@@ -1199,7 +1201,9 @@ N 380 2700 360 2700 {lab=m_nset}
 C {devices/lab_pin.sym} 360 2700 0 0 {name=l283 sig_type=std_logic lab=m_nset}
 N 420 2700 440 2700 {lab=vdd}
 C {devices/lab_pin.sym} 440 2700 0 1 {name=l284 sig_type=std_logic lab=vdd}
-T {1/2} 450 2675 0 0 0.25 0.25 {}
+T {1/2, as the PMOS chain: the weaker 0.52/1.05
+that suited the schematic unit left the drawn
+unit 4 ps of non-overlap at ff_cold} 450 2675 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 2860 0 0 {name=M72
 L=0.15
 W=1
