@@ -29,7 +29,9 @@ the earlier plate edges of the higher codes, which are the main source of AM-PM.
 ## Results
 
 Every figure below comes from one `signoff run` of `signoff/foudra.toml` (`.ci/run` on a
-clean clone of this design, 2026-12-21, 79 minutes). It ended in SIGNOFF FAIL only
+clean clone of commit f0cb751 of this design, 2026-12-21, 79 minutes; the commits after it
+change only `signoff/pending`, the documents and a label in the LO buffer schematic, whose
+netlist stays the same). It ended in SIGNOFF FAIL only
 because two rows that it failed, inl and trim_recorded, were not yet listed in
 `signoff/pending`; they are listed now, so every row that failed stands there. The transistor rows of the specification come
 from the whole circuit with the drawn array, extracted (capacitance only), as both the main
@@ -202,9 +204,9 @@ columns, both arrays extracted), run on 2026-12-21 on this machine: 64 minutes o
 time beside other simulations, with a peak of 3.81 GB (peak resident size from
 `/usr/bin/time`). The phase steps from code 31 to code 35 were, for trim codes 0 to 7:
 -0.89, -0.77, -0.46, -0.18, -0.10, +0.05, +0.34 and +0.32 degree, so code 5 is best by
-0.05 degree over code 4; the step from code 6 to 7 runs against the trend by 0.02 degree,
-within the 0.07 degree by which one code's step moved with its place in the transient in
-an earlier pair of searches. The same search printed 19.5 degrees of AM-PM at trim code 4
+0.05 degree over code 4; the step from code 6 to 7 runs against the trend by 0.02 degree.
+Both margins are smaller than the 0.2 degree by which the steps moved in the CI search
+below. The same search printed 19.5 degrees of AM-PM at trim code 4
 (ampm_untrimmed). The code recorded before, 3, came from the search on the single-row unit.
 
 ## Sources
