@@ -206,7 +206,7 @@ time beside other simulations, with a peak of 3.81 GB (peak resident size from
 -0.89, -0.77, -0.46, -0.18, -0.10, +0.05, +0.34 and +0.32 degree, so code 5 is best by
 0.05 degree over code 4; the step from code 6 to 7 runs against the trend by 0.02 degree.
 Both margins are smaller than the 0.2 degree by which the steps moved in the CI search
-below. The same search printed 19.5 degrees of AM-PM at trim code 4
+described above. The make trim search printed 19.5 degrees of AM-PM at trim code 4
 (ampm_untrimmed). The code recorded before, 3, came from the search on the single-row unit.
 
 ## Sources
