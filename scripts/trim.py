@@ -8,12 +8,14 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
-SEARCH_CODES = (31, 35)
-LEAD_IN_PAIRS = 2
+LOW_CODE = 31
+HIGH_CODE = 35
 SWEEP_CODES = measure.CODES
 MID_TRIM = 4
 TRIM_CODES = tuple(range(8))
@@ -21,10 +23,23 @@ TRIM_BITS = 3
 ACW_BITS = 6
 EDGE = 50e-12
 
+# Static runs: reset released at 1.5 LO cycles, the code registered by one
+# baseband clock edge at cycle 2, then windows of 4 LO cycles from cycle 3.
+# A run's phase is that of its last window, and its change from the window
+# before must stay under SETTLE_LIMIT_DEG. The clock stops after its one
+# edge, because each later edge moved the output phase of its cycle by
+# about 0.1 deg.
+RESET_RELEASE_CYCLES = 1.5
+CLOCK_EDGE_CYCLES = 2
+STATIC_LEAD_CYCLES = 3
+WINDOW_CYCLES = 4
+STATIC_WINDOWS = 4
+SETTLE_LIMIT_DEG = 0.02
+
 PARAM_FILE = os.path.join("params", "trim.spice")
 WHOLE_DECK = os.path.join("benches", "whole.sp")
 DECK_FILE = "trim.sp"
-DATA_FILE = "trim.dat"
+SWEEP_DATA = "sweep.dat"
 LOG_FILE = "trim.log"
 
 PARAM_PATTERN = re.compile(r"^\s*\.param\s+trim_code\s*=\s*(\S+)\s*$", re.IGNORECASE)
@@ -41,7 +56,7 @@ def progress(message):
     print(f"trim.py: {message}", file=sys.stderr, flush=True)
 
 
-# Trim codes and window plan
+# Trim codes and runs
 
 def searched_codes(mode, recorded):
     if mode == "full":
@@ -51,25 +66,39 @@ def searched_codes(mode, recorded):
     raise MeasureError(f"unknown search mode '{mode}', expected full or ci")
 
 
-def schedule(trims):
-    """(acw, trim) of each code window: lead-in pairs at the first trim code,
-    a pair at codes 31 and 35 for each trim code, then the sweep at the mid
-    trim code."""
-    # Run the lead-in pairs without measuring them. A pair measured right
-    # after reset stepped up to 0.18 deg away from the same pair measured
-    # later in a longer search.
-    plan = [(code, trims[0]) for _ in range(LEAD_IN_PAIRS) for code in SEARCH_CODES]
-    plan += [(code, trim) for trim in trims for code in SEARCH_CODES]
-    plan += [(code, MID_TRIM) for code in SWEEP_CODES]
-    return plan
+def static_runs(trims):
+    """(acw, trim) of each static run: code 31 once, at the mid trim code,
+    because the peaking path is stopped there, then code 35 at each trim
+    code. Both searches run the same code-31 run."""
+    return [(LOW_CODE, MID_TRIM)] + [(HIGH_CODE, trim) for trim in trims]
+
+
+def data_name(code, trim):
+    return f"static_c{code}_t{trim}.dat"
+
+
+def static_stop():
+    return (STATIC_LEAD_CYCLES + STATIC_WINDOWS * WINDOW_CYCLES) / measure.F_LO
+
+
+def static_windows():
+    """(t0, t1) of each window of a static run in seconds."""
+    period = 1 / measure.F_LO
+    return [((STATIC_LEAD_CYCLES + index * WINDOW_CYCLES) * period,
+             (STATIC_LEAD_CYCLES + (index + 1) * WINDOW_CYCLES) * period)
+            for index in range(STATIC_WINDOWS)]
 
 
 def bb_period():
     return measure.CYCLES_PER_CODE / measure.F_LO
 
 
-def window_start(index):
+def sweep_start(index):
     return (measure.RESET_PERIODS + index) * bb_period()
+
+
+def sweep_stop():
+    return sweep_start(len(SWEEP_CODES))
 
 
 def read_recorded(path=PARAM_FILE):
@@ -89,28 +118,80 @@ def read_recorded(path=PARAM_FILE):
     return code
 
 
-# Deck
+# Source waveforms, as PWL point lists in seconds and volts
 
-def _seconds(value):
-    return f"{value * 1e9:.5f}n"
-
-
-def pwl(levels, change_times):
-    """PWL text of a logic signal that takes levels[i] (0 or 1) from
+def steps_pwl(levels, change_times, vdd):
+    """Points of a logic signal that takes levels[i] (0 or 1) from
     change_times[i] on, with EDGE ramps. levels[0] holds from time 0."""
-    def level(bit):
-        return "{vdd}" if bit else "0"
-
-    points = [f"0 {level(levels[0])}"]
+    points = [(0.0, vdd * levels[0])]
     for previous, bit, time in zip(levels, levels[1:], change_times[1:]):
         if bit != previous:
-            points.append(f"{_seconds(time)} {level(previous)} {_seconds(time + EDGE)} {level(bit)}")
-    return "pwl(" + " ".join(points) + ")"
+            points += [(time, vdd * previous), (time + EDGE, vdd * bit)]
+    return points
 
 
 def bit_levels(values, bit):
     return [(value >> bit) & 1 for value in values]
 
+
+def static_sources(code, trim, vdd):
+    """PWL points of every driven source of one static run."""
+    period = 1 / measure.F_LO
+    release = RESET_RELEASE_CYCLES * period
+    edge = CLOCK_EDGE_CYCLES * period
+    sources = {"vrst": [(0.0, 0.0), (release, 0.0), (release + EDGE, vdd)],
+               "vbb": [(0.0, 0.0), (edge, 0.0), (edge + EDGE, vdd)]}
+    for bit in range(ACW_BITS):
+        sources[f"vacw{bit}"] = [(0.0, vdd * ((code >> bit) & 1))]
+    for bit in range(TRIM_BITS):
+        sources[f"vtrim{bit}"] = [(0.0, vdd * ((trim >> bit) & 1))]
+    return sources
+
+
+def sweep_sources(vdd):
+    """PWL points of the 16-code sweep at the mid trim code, timed as in the
+    whole testbench: reset for 1.5 baseband periods, each code set half a
+    period ahead of the edge that registers it."""
+    period = bb_period()
+    release = (measure.RESET_PERIODS - 0.5) * period
+    sources = {"vrst": [(0.0, 0.0), (release, 0.0), (release + EDGE, vdd)], "vbb": sweep_clock(vdd)}
+    values = [0] + list(SWEEP_CODES)
+    times = [0.0] + [sweep_start(index) - period / 2 for index in range(len(SWEEP_CODES))]
+    for bit in range(ACW_BITS):
+        sources[f"vacw{bit}"] = steps_pwl(bit_levels(values, bit), times, vdd)
+    for bit in range(TRIM_BITS):
+        sources[f"vtrim{bit}"] = [(0.0, vdd * ((MID_TRIM >> bit) & 1))]
+    return sources
+
+
+def sweep_clock(vdd):
+    """The baseband clock of the whole testbench: rising at each code
+    boundary from time 0, high for half a period."""
+    period = bb_period()
+    points = []
+    for index in range(measure.RESET_PERIODS + len(SWEEP_CODES) + 1):
+        start = index * period
+        points += [(start, 0.0), (start + EDGE, vdd),
+                   (start + period / 2, vdd), (start + period / 2 + EDGE, 0.0)]
+    return points
+
+
+def _number(value):
+    return f"{value:.6e}"
+
+
+def _pwl_text(points):
+    # A source needs two points; a constant holds to the end of any run
+    if len(points) == 1:
+        points = points + [(1.0, points[0][1])]
+    return " ".join(f"{_number(time)} {_number(level)}" for time, level in points)
+
+
+def alter_lines(sources):
+    return [f"alter @{name}[pwl] = [ {_pwl_text(points)} ]" for name, points in sorted(sources.items())]
+
+
+# Deck
 
 def subcircuits(path):
     with open(path, encoding="ascii", errors="replace") as handle:
@@ -147,17 +228,11 @@ def circuit_files(root, netlist=None):
     return names
 
 
-def write_deck(path, plan, root, header, netlist):
-    period = bb_period()
-    stop = window_start(len(plan))
-
-    # The ACW moves half a period ahead of the edge that registers it, from
-    # code 0 during reset. The trim moves on the register edge itself, so it
-    # settles in the dropped cycles and never inside a measured window.
-    acw_values = [0] + [code for code, _ in plan]
-    acw_times = [0.0] + [window_start(index) - period / 2 for index in range(len(plan))]
-    trim_values = [plan[0][1]] + [trim for _, trim in plan]
-    trim_times = [0.0] + [window_start(index) for index in range(len(plan))]
+def write_deck(path, runs, vdd, root, header, netlist):
+    """One deck that expands the circuit once and runs each static run, then
+    the sweep, as a transient of its own from a fresh operating point."""
+    first_code, first_trim = runs[0]
+    first = static_sources(first_code, first_trim, vdd)
 
     lines = [
         "* Foudra trim search, whole circuit",
@@ -166,27 +241,21 @@ def write_deck(path, plan, root, header, netlist):
         f".include {netlist}",
         *[f".include {os.path.join(root, name)}" for name in circuit_files(root, netlist)],
         "",
-        f".param f_lo={measure.F_LO:.6g}",
-        ".param t_lo={1/f_lo}",
-        f".param t_bb={{{measure.CYCLES_PER_CODE}/f_lo}}",
-        "",
         "vvdd vdd 0 {vdd}",
         "vvddd vddd 0 {vdd}",
-        "vlo lo_src 0 pulse(0 {vdd} 0 50p 50p {t_lo/2-50p} {t_lo})",
+        f"vlo lo_src 0 pulse(0 {{vdd}} 0 {_number(EDGE)} {_number(EDGE)} "
+        f"{_number(0.5 / measure.F_LO - EDGE)} {_number(1 / measure.F_LO)})",
         "rlo lo_src lo_in 50",
-        "vbb bb_src 0 pulse(0 {vdd} 0 50p 50p {t_bb/2-50p} {t_bb})",
+        f"vbb bb_src 0 pwl({_pwl_text(first['vbb'])})",
         "rbb bb_src bb_clk 50",
-        f"vrst rst_src 0 pwl(0 0 {{{measure.RESET_PERIODS - 0.5}*t_bb}} 0 "
-        f"{{{measure.RESET_PERIODS - 0.5}*t_bb+50p}} {{vdd}})",
+        f"vrst rst_src 0 pwl({_pwl_text(first['vrst'])})",
         "rrst rst_src rst_n 50",
-        "",
-        "* Codes and trim of each window: " + " ".join(f"{code}/{trim}" for code, trim in plan),
     ]
     for bit in reversed(range(ACW_BITS)):
-        lines.append(f"vacw{bit} acw{bit}_src 0 {pwl(bit_levels(acw_values, bit), acw_times)}")
+        lines.append(f"vacw{bit} acw{bit}_src 0 pwl({_pwl_text(first[f'vacw{bit}'])})")
         lines.append(f"racw{bit} acw{bit}_src acw[{bit}] 50")
     for bit in reversed(range(TRIM_BITS)):
-        lines.append(f"vtrim{bit} trim{bit}_src 0 {pwl(bit_levels(trim_values, bit), trim_times)}")
+        lines.append(f"vtrim{bit} trim{bit}_src 0 pwl({_pwl_text(first[f'vtrim{bit}'])})")
         lines.append(f"rtrim{bit} trim{bit}_src trim[{bit}] 1k")
     lines += [
         "",
@@ -197,20 +266,31 @@ def write_deck(path, plan, root, header, netlist):
         "",
         ".option klu",
         ".save v(out) v(lo_src) i(vvdd)",
-        f".tran 5p {_seconds(stop + EDGE)} 0 20p",
         "",
         ".control",
         "set num_threads=1",
-        "run",
-        "let out = v(out)",
-        "let idd = -i(vvdd)",
-        "let lo = v(lo_src)",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {DATA_FILE} out idd lo",
-        ".endc",
-        ".end",
     ]
+
+    # Static runs, then the sweep, each with every source set afresh
+    stop = static_stop()
+    for code, trim in runs:
+        lines += [f"echo static run: code {code}, trim code {trim}"]
+        lines += alter_lines(static_sources(code, trim, vdd))
+        lines += [f"tran 5p {_number(stop + EDGE)} 0 20p",
+                  "let out = v(out)", "let idd = -i(vvdd)", "let lo = v(lo_src)",
+                  f"wrdata {data_name(code, trim)} out idd lo",
+                  "destroy all"]
+    lines += ["echo sweep: 16 codes at the mid trim code"]
+    lines += alter_lines(sweep_sources(vdd))
+    lines += [f"tran 5p {_number(sweep_stop() + EDGE)} 0 20p",
+              "let out = v(out)", "let idd = -i(vvdd)", "let lo = v(lo_src)",
+              f"wrdata {SWEEP_DATA} out idd lo",
+              "destroy all",
+              "rusage time",
+              ".endc",
+              ".end"]
     with open(path, "w", encoding="ascii") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -226,15 +306,20 @@ def check_cells(netlist, decoder):
         raise MeasureError(f"the bench's cell list lacks {', '.join(missing)}, used by {decoder}")
 
 
-def simulate(folder, deck):
-    data = os.path.join(folder, DATA_FILE)
+def simulate(folder, deck, outputs):
     log = os.path.join(folder, LOG_FILE)
-    if os.path.exists(data):
-        os.remove(data)
+    for name in outputs:
+        if os.path.exists(os.path.join(folder, name)):
+            os.remove(os.path.join(folder, name))
 
-    # Keep ngspice on one thread, whatever start-up file it finds
-    with open(os.path.join(folder, ".spiceinit"), "w", encoding="ascii") as handle:
-        handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n")
+    # Take signoff's start-up file, as its deck benches do, so that ngspice
+    # reads the kit in the same compatibility mode as the whole testbench
+    init = os.path.join(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit")
+    if not os.path.isfile(init):
+        raise MeasureError("no .spiceinit in SPICE_USERINIT_DIR, which signoff sets")
+    local = os.path.join(folder, ".spiceinit")
+    if os.path.exists(local):
+        os.remove(local)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
 
     with open(log, "w", encoding="ascii", errors="replace") as handle:
@@ -242,13 +327,40 @@ def simulate(folder, deck):
                                 stderr=subprocess.STDOUT, env=environment, check=False)
     with open(log, encoding="ascii", errors="replace") as handle:
         failures = [line.strip() for line in handle if FAILURE_PATTERN.match(line)]
-    if result.returncode != 0 or failures or not os.path.isfile(data):
-        detail = failures[0] if failures else f"exit {result.returncode}"
+    missing = [name for name in outputs if not os.path.isfile(os.path.join(folder, name))]
+    if result.returncode != 0 or failures or missing:
+        detail = failures[0] if failures else (f"no {missing[0]}" if missing else f"exit {result.returncode}")
         raise MeasureError(f"ngspice failed ({detail}); see {log}")
-    return data
 
 
 # Measurement
+
+def static_phases(waves):
+    """Amplitude (V) and phase against lo (degrees) of each window of a
+    static run."""
+    t = waves["time"]
+    amplitudes, phases = [], []
+    for t0, t1 in static_windows():
+        out = measure.fundamental(t, waves["out"], measure.F_LO, t0, t1)
+        lo = measure.fundamental(t, waves["lo"], measure.F_LO, t0, t1)
+        if abs(lo) == 0:
+            raise MeasureError(f"no LO fundamental from {t0:.6g} s to {t1:.6g} s")
+        amplitudes.append(abs(out))
+        phases.append(measure.wrap_degrees(math.degrees(np.angle(out) - np.angle(lo))))
+    return amplitudes, phases
+
+
+def static_result(amplitudes, phases):
+    """Amplitude, phase and settling of a static run: the last window, and
+    its phase less that of the window before it."""
+    if len(amplitudes) != STATIC_WINDOWS or len(phases) != STATIC_WINDOWS:
+        raise MeasureError(f"expected {STATIC_WINDOWS} windows, measured {len(phases)}")
+    for value in (*amplitudes, *phases):
+        if not math.isfinite(value):
+            raise MeasureError("a measured value is NaN or infinite")
+    settle = measure.wrap_degrees(phases[-1] - phases[-2])
+    return amplitudes[-1], phases[-1], settle
+
 
 def best_code(steps, recorded):
     """Trim code with the smallest absolute phase step. A tie goes to the
@@ -261,49 +373,52 @@ def best_code(steps, recorded):
     return min(steps, key=lambda trim: (abs(steps[trim]), abs(trim - recorded), trim))
 
 
-def search_figures(plan, amplitudes, phases, supply_powers, recorded):
-    if not len(plan) == len(amplitudes) == len(phases) == len(supply_powers):
-        raise MeasureError(f"expected {len(plan)} windows, measured {len(amplitudes)}")
-    for value in (*amplitudes, *phases, *supply_powers):
-        if not math.isfinite(value):
-            raise MeasureError("a measured value is NaN or infinite")
-
-    # Pair the windows of each searched trim code
+def search_figures(statics, sweep, recorded):
+    """Figures of a search. statics maps each (code, trim) static run to
+    its (amplitude, phase, settle); sweep holds the amplitudes, phases and
+    supply powers of the 16-code sweep at the mid trim code."""
+    if (LOW_CODE, MID_TRIM) not in statics:
+        raise MeasureError(f"no static run at code {LOW_CODE}")
+    low_amplitude, low_phase, _ = statics[(LOW_CODE, MID_TRIM)]
     steps = {}
-    lead = 2 * LEAD_IN_PAIRS
-    pairs = len(plan) - len(SWEEP_CODES)
-    if pairs <= lead or (pairs - lead) % 2:
-        raise MeasureError(f"{len(plan)} windows do not hold the lead-in, the pairs and the sweep")
-    for index in range(lead, pairs, 2):
-        (low, trim), (high, same) = plan[index], plan[index + 1]
-        if (low, high) != SEARCH_CODES or trim != same:
-            raise MeasureError(f"windows {index} and {index + 1} are not a trim pair")
-        if not amplitudes[index + 1] > amplitudes[index] > 0:
-            raise MeasureError(f"output does not rise from code {low} to {high} at trim code {trim}")
-        steps[trim] = measure.wrap_degrees(phases[index + 1] - phases[index])
-
-    # Take the untrimmed AM-PM as the whole testbench does
-    sweep = slice(pairs, None)
-    if [code for code, _ in plan[sweep]] != list(SWEEP_CODES):
-        raise MeasureError("the sweep windows do not hold the 16 codes")
-    sweep_figures = measure.figures(amplitudes[sweep], phases[sweep], supply_powers[sweep],
-                                    codes=SWEEP_CODES)
-
+    for (code, trim), (amplitude, phase, _) in sorted(statics.items()):
+        if code == LOW_CODE:
+            continue
+        if code != HIGH_CODE:
+            raise MeasureError(f"static run at code {code} is neither {LOW_CODE} nor {HIGH_CODE}")
+        if not amplitude > low_amplitude > 0:
+            raise MeasureError(f"output does not rise from code {LOW_CODE} to {HIGH_CODE} "
+                               f"at trim code {trim}")
+        steps[trim] = measure.wrap_degrees(phase - low_phase)
     best = best_code(steps, recorded)
-    result = {f"step_t{trim}_deg": step for trim, step in steps.items()}
+
+    result = {f"step_t{trim}_deg": step for trim, step in sorted(steps.items())}
+    for (code, trim), (_, _, settle) in sorted(statics.items()):
+        result[f"settle_c{code}_t{trim}_deg"] = settle
+    result["settle_max_deg"] = max(abs(settle) for _, _, settle in statics.values())
     result["best_trim_code"] = best
     result["recorded_trim_code"] = recorded
     result["trim_offset"] = best - recorded
+
+    # Take the untrimmed AM-PM as the whole testbench does
+    amplitudes, phases, supply_powers = sweep
+    sweep_figures = measure.figures(amplitudes, phases, supply_powers, codes=SWEEP_CODES)
     result["ampm_untrimmed_pp_deg"] = sweep_figures["ampm_pp_deg"]
     result["pout62_untrimmed_dbm"] = sweep_figures["pout62_dbm"]
     return result
 
 
-def measure_file(path, plan, vdd, recorded):
-    waves = measure.read_waveforms(path)
-    codes = [code for code, _ in plan]
-    amplitudes, phases, supply_powers = measure.measure_codes(waves, vdd, codes=codes)
-    return search_figures(plan, amplitudes, phases, supply_powers, recorded)
+def measure_folder(folder, runs, vdd, recorded):
+    statics = {}
+    for code, trim in runs:
+        waves = measure.read_waveforms(os.path.join(folder, data_name(code, trim)))
+        amplitudes, phases = static_phases(waves)
+        progress(f"code {code}, trim code {trim}: window phases "
+                 + " ".join(f"{phase:+.4f}" for phase in phases) + " deg")
+        statics[(code, trim)] = static_result(amplitudes, phases)
+    waves = measure.read_waveforms(os.path.join(folder, SWEEP_DATA))
+    sweep = measure.measure_codes(waves, vdd, codes=SWEEP_CODES)
+    return search_figures(statics, sweep, recorded)
 
 
 # Recording the result
@@ -328,7 +443,8 @@ def read_figures(path):
 
 
 def record(log, path=PARAM_FILE):
-    """Write the best code of a full search log into the parameter file."""
+    """Write the best code of a full search log into the parameter file.
+    A search whose static runs had not settled is refused."""
     figures = read_figures(log)
     steps = {}
     for trim in TRIM_CODES:
@@ -336,8 +452,13 @@ def record(log, path=PARAM_FILE):
         if name not in figures:
             raise MeasureError(f"{log}: no {name}, so the log is not a full search")
         steps[trim] = figures[name]
-    if "best_trim_code" not in figures or "recorded_trim_code" not in figures:
-        raise MeasureError(f"{log}: no best_trim_code or recorded_trim_code")
+    for name in ("best_trim_code", "recorded_trim_code", "settle_max_deg"):
+        if name not in figures:
+            raise MeasureError(f"{log}: no {name}")
+    settle = figures["settle_max_deg"]
+    if not (math.isfinite(settle) and settle < SETTLE_LIMIT_DEG):
+        raise MeasureError(f"{log}: settle_max_deg {settle:g} is not under {SETTLE_LIMIT_DEG}, "
+                           "so the static runs had not settled")
     recorded = int(figures["recorded_trim_code"])
     best = best_code(steps, recorded)
     if figures["best_trim_code"] != best:
@@ -370,19 +491,19 @@ def search(mode):
     root = os.getcwd()
 
     recorded = read_recorded(os.path.join(root, PARAM_FILE))
-    trims = searched_codes(mode, recorded)
-    plan = schedule(trims)
-    progress(f"{mode} search at {os.environ.get('SIGNOFF_CORNER', '?')}: trim codes "
-             f"{' '.join(map(str, trims))}, recorded {recorded}, {len(plan)} windows")
+    runs = static_runs(searched_codes(mode, recorded))
+    progress(f"{mode} search at {os.environ.get('SIGNOFF_CORNER', '?')}: static runs "
+             + " ".join(f"{code}/{trim}" for code, trim in runs)
+             + f" (code/trim), recorded {recorded}, then the 16-code sweep at trim code {MID_TRIM}")
 
     check_cells(netlist, os.path.join(root, "build", "decoder", "foudra_decoder.spice"))
     deck = os.path.join(folder, DECK_FILE)
-    write_deck(deck, plan, root, header, netlist)
+    write_deck(deck, runs, vdd, root, header, netlist)
     progress(f"running ngspice on {deck}")
-    data = simulate(folder, deck)
+    simulate(folder, deck, [data_name(code, trim) for code, trim in runs] + [SWEEP_DATA])
 
-    progress(f"measuring {data}")
-    return measure_file(data, plan, vdd, recorded)
+    progress(f"measuring the runs in {folder}")
+    return measure_folder(folder, runs, vdd, recorded)
 
 
 class _Parser(argparse.ArgumentParser):

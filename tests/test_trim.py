@@ -22,62 +22,52 @@ POINTS_PER_CYCLE = 40
 # Phase steps from code 31 to code 35 by trim code, deg. Code 3 is the
 # smallest in size, and the steps are unequal and change sign.
 STEPS = {0: -9.5, 1: -6.2, 2: -3.1, 3: -0.7, 4: 1.9, 5: 4.4, 6: 7.3, 7: 10.1}
+LOW_PHASE = 20.0
 
 # AM-PM of the sweep at the mid trim code: 0.25 deg a code below code 62,
 # so 15 deg from code 2 to code 62
 AMPM_SLOPE = 0.25
 
-LEAD = 2 * trim.LEAD_IN_PAIRS
+
+def lo_wave(sample):
+    return VDD * (sample % POINTS_PER_CYCLE < POINTS_PER_CYCLE // 2)
 
 
-def synthetic_waves(plan, window_phases, window_amplitudes, stop_cycles=None):
-    """Waveforms with one sine per code window at the given phase against a
-    0 to vdd square LO, and a flat supply current."""
-    cycles = (measure.RESET_PERIODS + len(plan)) * measure.CYCLES_PER_CODE
-    if stop_cycles is not None:
-        cycles = stop_cycles
-    # Count samples rather than seconds, so that rounding moves no LO edge
+def static_waves(phase, amplitude, drift=0.0, cycles=None):
+    """One static run: a sine at the given phase against a 0 to vdd square
+    LO, whose phase still moves by drift (deg) from each window to the next,
+    and a flat supply current."""
+    if cycles is None:
+        cycles = trim.STATIC_LEAD_CYCLES + trim.STATIC_WINDOWS * trim.WINDOW_CYCLES
     sample = np.arange(cycles * POINTS_PER_CYCLE + 1)
     t = sample / (POINTS_PER_CYCLE * F)
-    # Each window ends on the last sample of its own sine, so the jump to the
-    # next window falls in the dropped cycles
-    index = (sample - 1) // (POINTS_PER_CYCLE * measure.CYCLES_PER_CODE) - measure.RESET_PERIODS
-    index = np.clip(index, 0, len(plan) - 1)
-    phase = np.radians(np.asarray(window_phases)[index])
-    amplitude = np.asarray(window_amplitudes)[index]
-    out = amplitude * np.cos(2 * math.pi * F * t + phase)
-    lo = VDD * (sample % POINTS_PER_CYCLE < POINTS_PER_CYCLE // 2)
-    return {"time": t, "out": out, "idd": np.full_like(t, 0.02), "lo": lo}
+
+    # Hold each window's phase through it, so that the last window reads
+    # phase and the one before it phase - drift
+    window = (sample - 1 - trim.STATIC_LEAD_CYCLES * POINTS_PER_CYCLE) // (
+        trim.WINDOW_CYCLES * POINTS_PER_CYCLE)
+    window = np.clip(window, 0, trim.STATIC_WINDOWS - 1)
+    held = phase - drift * (trim.STATIC_WINDOWS - 1 - window)
+    out = amplitude * np.cos(2 * math.pi * F * t + np.radians(held))
+    return {"time": t, "out": out, "idd": np.full_like(t, 0.02), "lo": lo_wave(sample)}
 
 
 def sweep_phase(code):
     return 30.0 - AMPM_SLOPE * (measure.FULL_CODE - code)
 
 
-def search_waves(trims, stop_cycles=None):
-    plan = trim.schedule(trims)
-    phases, amplitudes = [], []
-
-    # Give the lead-in a step far from any searched one, so that a lead-in
-    # window taken for a pair shows
-    for code, _ in plan[:LEAD]:
-        phases.append(20.0 + (45.0 if code == 35 else 0.0))
-        amplitudes.append(0.02 * code)
-    for code, trim_code in plan[LEAD:LEAD + 2 * len(trims)]:
-        phases.append(20.0 + (STEPS[trim_code] if code == 35 else 0.0))
-        amplitudes.append(0.02 * code)
-    for code, _ in plan[LEAD + 2 * len(trims):]:
-        phases.append(sweep_phase(code))
-        amplitudes.append(0.02 * code)
-    return plan, synthetic_waves(plan, phases, amplitudes, stop_cycles)
-
-
-def measured(trims, recorded=4, waves=None):
-    plan, synthetic = search_waves(trims)
-    waves = synthetic if waves is None else waves
-    codes = [code for code, _ in plan]
-    amplitudes, phases, supply_powers = measure.measure_codes(waves, VDD, codes=codes)
-    return trim.search_figures(plan, amplitudes, phases, supply_powers, recorded)
+def sweep_waves():
+    """The 16-code sweep with one sine per code window."""
+    codes = trim.SWEEP_CODES
+    cycles = (measure.RESET_PERIODS + len(codes)) * measure.CYCLES_PER_CODE
+    sample = np.arange(cycles * POINTS_PER_CYCLE + 1)
+    t = sample / (POINTS_PER_CYCLE * F)
+    index = (sample - 1) // (POINTS_PER_CYCLE * measure.CYCLES_PER_CODE) - measure.RESET_PERIODS
+    index = np.clip(index, 0, len(codes) - 1)
+    phase = np.radians([sweep_phase(code) for code in codes])[index]
+    amplitude = (0.02 * np.asarray(codes))[index]
+    out = amplitude * np.cos(2 * math.pi * F * t + phase)
+    return {"time": t, "out": out, "idd": np.full_like(t, 0.02), "lo": lo_wave(sample)}
 
 
 def write_data(path, waves):
@@ -88,15 +78,31 @@ def write_data(path, waves):
             handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
 
 
-# Window plan
+def run_folder(folder, trims, drift=None):
+    """Data files of a search whose static runs give STEPS."""
+    drift = drift or {}
+    runs = trim.static_runs(trims)
+    for code, trim_code in runs:
+        phase = LOW_PHASE + (STEPS[trim_code] if code == trim.HIGH_CODE else 0.0)
+        waves = static_waves(phase, 0.02 * code, drift.get((code, trim_code), 0.0))
+        write_data(folder / trim.data_name(code, trim_code), waves)
+    write_data(folder / trim.SWEEP_DATA, sweep_waves())
+    return runs
 
-def test_schedule_pairs_then_sweep():
-    print("checking the window plan")
-    plan = trim.schedule([3, 4, 5])
-    assert plan[:LEAD] == [(31, 3), (35, 3)] * trim.LEAD_IN_PAIRS
-    assert plan[LEAD:LEAD + 6] == [(31, 3), (35, 3), (31, 4), (35, 4), (31, 5), (35, 5)]
-    assert plan[LEAD + 6:] == [(code, 4) for code in trim.SWEEP_CODES]
-    assert len(trim.SWEEP_CODES) == 16
+
+def sweep_values():
+    codes = trim.SWEEP_CODES
+    return ([0.02 * code for code in codes], [sweep_phase(code) for code in codes],
+            [0.01] * len(codes))
+
+
+# Runs and sources
+
+def test_runs_take_code_31_once_then_code_35():
+    print("checking the static runs")
+    assert trim.static_runs([3, 4, 5]) == [(31, 4), (35, 3), (35, 4), (35, 5)]
+    assert trim.static_runs(list(range(8)))[0] == (31, trim.MID_TRIM)
+    assert len(trim.static_runs(list(range(8)))) == 9
 
 
 @pytest.mark.parametrize("recorded, expected", [
@@ -113,11 +119,67 @@ def test_unknown_mode_fails():
         trim.searched_codes("half", 4)
 
 
-def pwl_value(text, time):
-    fields = text[len("pwl("):-1].split()
-    times = [0.0] + [float(field[:-1]) * 1e-9 for field in fields[2::2]]
-    levels = [0 if field == "0" else 1 for field in fields[1::2]]
+def test_windows_follow_the_registering_edge():
+    print("checking the static windows")
+    windows = trim.static_windows()
+    period = 1 / F
+    assert len(windows) == trim.STATIC_WINDOWS
+    assert windows[0][0] == pytest.approx(trim.STATIC_LEAD_CYCLES * period)
+    assert windows[0][0] > trim.CLOCK_EDGE_CYCLES * period > trim.RESET_RELEASE_CYCLES * period
+    for (t0, t1), (next0, _) in zip(windows, windows[1:]):
+        assert t1 - t0 == pytest.approx(trim.WINDOW_CYCLES * period)
+        assert next0 == pytest.approx(t1)
+    assert windows[-1][1] == pytest.approx(trim.static_stop())
+
+
+def level_at(points, time):
+    times = [point[0] for point in points]
+    levels = [point[1] for point in points]
+    if len(points) == 1:
+        return levels[0]
     return float(np.interp(time, times, levels))
+
+
+@pytest.mark.parametrize("code, trim_code", [(35, 6), (31, 4), (35, 1)])
+def test_static_sources_hold_the_code(code, trim_code):
+    print(f"checking the sources of code {code} at trim code {trim_code}")
+    sources = trim.static_sources(code, trim_code, VDD)
+    late = trim.static_stop()
+    acw = sum(round(level_at(sources[f"vacw{bit}"], late) / VDD) << bit for bit in range(6))
+    held = sum(round(level_at(sources[f"vtrim{bit}"], late) / VDD) << bit for bit in range(3))
+    assert (acw, held) == (code, trim_code)
+    release = trim.RESET_RELEASE_CYCLES / F
+    assert level_at(sources["vrst"], release - 1e-12) == 0
+    assert level_at(sources["vrst"], release + 2 * trim.EDGE) == VDD
+
+    # One clock edge registers the code, after the reset
+    edge = trim.CLOCK_EDGE_CYCLES / F
+    assert level_at(sources["vbb"], edge - 1e-12) == 0
+    assert level_at(sources["vbb"], edge + 2 * trim.EDGE) == VDD
+    assert level_at(sources["vbb"], late) == VDD
+
+
+def test_sweep_clock_is_that_of_the_whole_testbench():
+    print("checking the sweep clock")
+    clock = trim.sweep_sources(VDD)["vbb"]
+    period = trim.bb_period()
+    for index in range(measure.RESET_PERIODS + len(trim.SWEEP_CODES)):
+        start = index * period
+        assert level_at(clock, start + 2 * trim.EDGE) == VDD
+        assert level_at(clock, start + period / 2 - 1e-12) == VDD
+        assert level_at(clock, start + period / 2 + 2 * trim.EDGE) == 0
+        assert level_at(clock, start + period - 1e-12) == 0
+    assert clock[-1][0] > trim.sweep_stop()
+
+
+def test_sweep_sources_step_through_the_codes():
+    print("checking the sweep sources")
+    sources = trim.sweep_sources(VDD)
+    for index, code in enumerate(trim.SWEEP_CODES):
+        middle = trim.sweep_start(index)
+        acw = sum(round(level_at(sources[f"vacw{bit}"], middle) / VDD) << bit for bit in range(6))
+        held = sum(round(level_at(sources[f"vtrim{bit}"], middle) / VDD) << bit for bit in range(3))
+        assert (acw, held) == (code, trim.MID_TRIM), f"window {index}"
 
 
 WHOLE_DECK = """* Whole circuit
@@ -156,59 +218,80 @@ def test_deck_leaves_out_cells_that_signoff_gives(tmp_path):
         trim.circuit_files(str(root), str(cells))
 
 
-def test_deck_holds_each_window_code(tmp_path):
-    print("checking the ACW and trim sources of a written deck")
-    plan = trim.schedule([2, 6])
+def test_deck_runs_each_static_run_then_the_sweep(tmp_path):
+    print("checking the runs of a written deck")
+    runs = trim.static_runs([2, 6])
     deck = tmp_path / "trim.sp"
     root = project(tmp_path / "project")
     cells = tmp_path / "cells.spice"
     cells.write_text(".subckt foudra_unit a b\n.ends\n")
-    trim.write_deck(str(deck), plan, str(root), "header.spice", str(cells))
+    trim.write_deck(str(deck), runs, VDD, str(root), "header.spice", str(cells))
     text = deck.read_text()
     assert f".include {root}/spice/foudra_core.spice" in text
     assert "trim.spice" not in text
-    sources = {}
-    for line in text.splitlines():
-        if line.startswith(("vacw", "vtrim")):
-            name, _, _, text = line.split(" ", 3)
-            sources[name] = text
-    for index, (code, trim_code) in enumerate(plan):
-        middle = trim.window_start(index) + trim.bb_period() / 2
-        acw = sum(int(pwl_value(sources[f"vacw{bit}"], middle - trim.bb_period() / 2 + 1e-12)) << bit
-                  for bit in range(6))
-        held = sum(int(pwl_value(sources[f"vtrim{bit}"], middle)) << bit for bit in range(3))
-        assert acw == code, f"window {index}"
-        assert held == trim_code, f"window {index}"
+    lines = text.splitlines()
+    trans = [number for number, line in enumerate(lines) if line.startswith("tran ")]
+    written = [line.split()[1] for line in lines if line.startswith("wrdata ")]
+    assert written == [trim.data_name(code, trim_code) for code, trim_code in runs] + [trim.SWEEP_DATA]
+    assert len(trans) == len(runs) + 1
+
+    # Every source is set afresh ahead of each transient
+    start = 0
+    for number in trans:
+        altered = {line.split()[1] for line in lines[start:number] if line.startswith("alter ")}
+        assert altered >= {"@vrst[pwl]", "@vbb[pwl]", "@vacw0[pwl]", "@vacw5[pwl]", "@vtrim2[pwl]"}
+        start = number
+    assert float(lines[trans[0]].split()[2]) == pytest.approx(trim.static_stop() + trim.EDGE, rel=1e-5)
+    assert float(lines[trans[-1]].split()[2]) == pytest.approx(trim.sweep_stop() + trim.EDGE, rel=1e-5)
 
 
 # Measurement on synthetic waves
 
-def test_steps_match_a_known_signal():
+def test_static_run_reads_phase_and_settling():
+    print("measuring a synthetic static run that still moves by 0.013 deg")
+    amplitudes, phases = trim.static_phases(static_waves(12.5, 0.7, drift=0.013))
+    amplitude, phase, settle = trim.static_result(amplitudes, phases)
+    _, earlier, _ = trim.static_result(*trim.static_phases(static_waves(2.5, 0.3)))
+    assert amplitude == pytest.approx(0.7, rel=5e-3)
+    assert phase - earlier == pytest.approx(10.0, abs=1e-3)
+    assert settle == pytest.approx(0.013, abs=1e-3)
+    _, _, settle = trim.static_result(*trim.static_phases(static_waves(12.5, 0.7, drift=-0.04)))
+    assert settle == pytest.approx(-0.04, abs=1e-3)
+
+
+def test_steps_match_a_known_signal(tmp_path):
     print("measuring synthetic steps for trim codes 0 to 7")
-    result = measured(list(range(8)))
+    runs = run_folder(tmp_path, list(range(8)))
+    result = trim.measure_folder(str(tmp_path), runs, VDD, 4)
     for trim_code, step in STEPS.items():
         assert result[f"step_t{trim_code}_deg"] == pytest.approx(step, abs=0.01)
     assert result["best_trim_code"] == 3
     assert result["recorded_trim_code"] == 4
     assert result["trim_offset"] == -1
+    assert result["settle_max_deg"] == pytest.approx(0.0, abs=1e-3)
 
 
-def test_untrimmed_ampm_of_a_known_sweep():
+def test_untrimmed_ampm_of_a_known_sweep(tmp_path):
     print("measuring the synthetic sweep at the mid trim code")
-    result = measured([3, 4, 5])
+    runs = run_folder(tmp_path, [3, 4, 5])
+    result = trim.measure_folder(str(tmp_path), runs, VDD, 4)
     assert result["ampm_untrimmed_pp_deg"] == pytest.approx(AMPM_SLOPE * 60, abs=0.01)
     assert set(result) >= {"step_t3_deg", "step_t4_deg", "step_t5_deg"}
     assert "step_t2_deg" not in result
 
 
-def test_search_from_a_data_file(tmp_path):
-    print("measuring a synthetic wrdata file")
-    plan, waves = search_waves([3, 4, 5])
-    path = tmp_path / "trim.dat"
-    write_data(path, waves)
-    result = trim.measure_file(str(path), plan, VDD, 4)
-    assert result["step_t5_deg"] == pytest.approx(STEPS[5], abs=0.01)
-    assert result["best_trim_code"] == 3
+@pytest.mark.parametrize("drift", [
+    {(31, 4): 0.03, (35, 4): -0.005},
+    {(31, 4): -0.005, (35, 4): 0.03},
+    {(35, 5): -0.03, (35, 3): 0.01},
+])
+def test_settling_takes_the_largest_of_every_run(tmp_path, drift):
+    print(f"measuring a search whose runs still move by {drift}")
+    runs = run_folder(tmp_path, [3, 4, 5], drift)
+    result = trim.measure_folder(str(tmp_path), runs, VDD, 4)
+    assert result["settle_max_deg"] == pytest.approx(0.03, abs=2e-3)
+    for (code, trim_code), value in drift.items():
+        assert result[f"settle_c{code}_t{trim_code}_deg"] == pytest.approx(value, abs=2e-3)
 
 
 # Choice of the best code
@@ -239,55 +322,61 @@ def test_best_code_refuses_bad_steps(steps):
 
 # Missing or garbled input
 
-def test_missing_window_fails():
-    print("cutting the waves short of the last window")
-    plan, waves = search_waves([3, 4, 5])
-    short = (measure.RESET_PERIODS + len(plan) - 1) * measure.CYCLES_PER_CODE + 2
-    _, cut = search_waves([3, 4, 5], stop_cycles=short)
+def test_short_static_run_fails(tmp_path):
+    print("cutting a static run short of its last window")
+    runs = run_folder(tmp_path, [4])
+    cycles = trim.STATIC_LEAD_CYCLES + trim.STATIC_WINDOWS * trim.WINDOW_CYCLES - 2
+    write_data(tmp_path / trim.data_name(35, 4), static_waves(LOW_PHASE, 0.7, cycles=cycles))
     with pytest.raises(measure.MeasureError):
-        measured([3, 4, 5], waves=cut)
+        trim.measure_folder(str(tmp_path), runs, VDD, 4)
+
+
+def test_missing_run_fails(tmp_path):
+    runs = run_folder(tmp_path, [3, 4, 5])
+    (tmp_path / trim.data_name(35, 5)).unlink()
+    with pytest.raises(measure.MeasureError):
+        trim.measure_folder(str(tmp_path), runs, VDD, 4)
+    run_folder(tmp_path, [3, 4, 5])
+    (tmp_path / trim.SWEEP_DATA).unlink()
+    with pytest.raises(measure.MeasureError):
+        trim.measure_folder(str(tmp_path), runs, VDD, 4)
 
 
 def test_nan_phase_fails():
-    plan = trim.schedule([4])
-    count = len(plan)
-    phases = [0.0] * count
-    phases[LEAD + 1] = float("nan")
+    statics = {(31, 4): (0.6, 10.0, 0.0), (35, 4): (0.7, float("nan"), 0.0)}
     with pytest.raises(measure.MeasureError):
-        trim.search_figures(plan, [0.02 * c for c, _ in plan], phases, [0.01] * count, 4)
+        trim.search_figures(statics, sweep_values(), 4)
+    with pytest.raises(measure.MeasureError):
+        trim.static_result([0.7] * trim.STATIC_WINDOWS, [1.0] * (trim.STATIC_WINDOWS - 1) + [float("nan")])
 
 
 def test_flat_output_fails():
-    plan = trim.schedule([4])
-    count = len(plan)
-    amplitudes = [0.02 * c for c, _ in plan]
-    amplitudes[LEAD + 1] = amplitudes[LEAD]
+    statics = {(31, 4): (0.7, 10.0, 0.0), (35, 4): (0.7, 11.0, 0.0)}
     with pytest.raises(measure.MeasureError):
-        trim.search_figures(plan, amplitudes, [0.0] * count, [0.01] * count, 4)
+        trim.search_figures(statics, sweep_values(), 4)
 
 
-def test_plan_without_pairs_fails():
-    plan = trim.schedule([4])
-    short = plan[:LEAD] + plan[LEAD + 2:]
-    count = len(short)
+def test_search_without_code_31_fails():
+    statics = {(35, 3): (0.7, 11.0, 0.0), (35, 4): (0.7, 12.0, 0.0)}
     with pytest.raises(measure.MeasureError):
-        trim.search_figures(short, [0.02 * c for c, _ in short], [0.0] * count, [0.01] * count, 4)
+        trim.search_figures(statics, sweep_values(), 4)
 
 
 def test_window_count_mismatch_fails():
-    plan = trim.schedule([4])
-    count = len(plan) - 1
+    count = trim.STATIC_WINDOWS - 1
     with pytest.raises(measure.MeasureError):
-        trim.search_figures(plan, [0.5] * count, [0.0] * count, [0.01] * count, 4)
+        trim.static_result([0.5] * count, [0.0] * count)
 
 
 @pytest.mark.parametrize("content", [None, "", "time out idd lo\n", "time out idd lo\n1 2 x 4\n"])
 def test_missing_or_garbled_data_fails(tmp_path, content):
-    path = tmp_path / "trim.dat"
+    runs = run_folder(tmp_path, [4])
+    path = tmp_path / trim.data_name(31, 4)
+    path.unlink()
     if content is not None:
         path.write_text(content)
     with pytest.raises(measure.MeasureError):
-        trim.measure_file(str(path), trim.schedule([4]), VDD, 4)
+        trim.measure_folder(str(tmp_path), runs, VDD, 4)
 
 
 # Parameter file
@@ -310,9 +399,10 @@ def test_bad_parameter_file_fails(tmp_path, content):
         trim.read_recorded(str(path))
 
 
-def full_log(steps, best, recorded=4):
+def full_log(steps, best, recorded=4, settle=0.004):
     lines = ["trim.py: full search at tt"]
     lines += [f"step_t{code}_deg = {step}" for code, step in steps.items()]
+    lines += [f"settle_max_deg = {settle}"]
     lines += [f"best_trim_code = {best}", f"recorded_trim_code = {recorded}",
               f"trim_offset = {best - recorded}", "ampm_untrimmed_pp_deg = 12.5"]
     return "\n".join(lines) + "\n"
@@ -335,8 +425,11 @@ def test_record_writes_the_best_code(tmp_path):
     full_log(STEPS, 4),
     full_log(STEPS, 3).replace("step_t6_deg = 7.3", "step_t6_deg = nan"),
     full_log(STEPS, 3).replace("best_trim_code = 3\n", ""),
+    full_log(STEPS, 3, settle=0.03),
+    full_log(STEPS, 3, settle="nan"),
+    full_log(STEPS, 3).replace("settle_max_deg = 0.004\n", ""),
 ])
-def test_record_refuses_a_partial_log(tmp_path, content):
+def test_record_refuses_a_partial_or_unsettled_log(tmp_path, content):
     log = tmp_path / "command.log"
     if content is not None:
         log.write_text(content)
