@@ -68,8 +68,9 @@ $(DECODER_DIR)/foudra_decoder.spice: $(DECODER_DIR)/foudra_decoder.json scripts/
 	python3 scripts/yosys_to_spice.py $< $(DECODER_KIT) $@
 
 # Trim search
-# The full search holds one whole-circuit transient about twice the length of
-# the whole testbench's, so it runs here and CI only checks the neighbours.
+# The full search runs code 35 at every trim code, nine static runs and the
+# 16-code sweep in one ngspice session, so it runs here and CI only checks
+# the recorded code's neighbours.
 
 TRIM_OUT := build/signoff/trim_search
 

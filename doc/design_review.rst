@@ -180,3 +180,27 @@ seeded OFDM calculation. The cases below came from that reading.
      - The sweep is 2, 8, 12, 16, 20, 24, 28, 31, 35, 39, 43, 47, 51, 55, 59, 62.
      - whole testbench; the model row is not built yet and stands in the list of open
        items
+   * - 22
+     - Two of the planned CI cuts give nothing (the drive keeps its device count without the
+       fixed inverters, and the code window cannot shrink), and the EVM and model sweeps
+       would take CI to 85 to 123 minutes at 25 minutes a whole-length run.
+     - serious
+     - The CI budget is a table of measured jobs. The trim search is now four short static
+       runs and one 16-code sweep in a single ngspice session; the model's sweep is to hold
+       8 codes and the EVM's windows are to be shorter; the whole run is to be cut at its
+       source, the count of kit device instances.
+     - CI wall time recorded in the README at each landing; the model and EVM sweeps are
+       not built yet and stand in the list of open items
+   * - 23
+     - A steady-state trim search repeats itself, but a bias that the full search and CI's
+       check share passes trim_recorded unseen: 0.1 degree between the code-31 run and the
+       code-35 runs picks the wrong neighbour.
+     - moderate
+     - Each static run reads its last two 4-cycle windows and prints their difference,
+       which must stay under 0.02 degree.
+     - trim testbench, rows trim_settling and trim_recorded
+
+A reading of the switch drive after both arrays were drawn added cases 18 to 23, with hand
+arithmetic from the kit's gate and drain capacitances and no circuit simulation. Cases 22
+and 23, on the CI time and the trim search, stand in the table above. Cases 18 to 21 bear on
+the switch drive, which is not rebuilt yet, and join the table with it.

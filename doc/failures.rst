@@ -659,6 +659,24 @@ codes 4, 5 and 6 and recorded code 5. The CI search, which runs only those three
 transient of its own, found +0.007, +0.109 and +0.135 degree, so it took code 4 as the best
 and trim_recorded missed. The same code's step moved by up to 0.2 degree with its place in
 the transient, against 0.07 degree in an earlier pair of searches, and by more than the step
-changes from one code to the next near the best code. The fix is a trim bench whose pairs
-settle further before they are measured, or that measures each pair twice; it is not made
-yet, and the row stands in the list of open items.
+changes from one code to the next near the best code.
+
+Two causes were found in the bench itself. A static run at code 31 with the baseband clock
+running, its output phase read cycle by cycle, showed that each clock edge moved the phase
+of its LO cycle by about 0.1 degree, and that over one baseband period in the middle of the
+run the pattern turned over and lifted a 4-cycle window by 0.065 degree. The same run with
+the clock stopped after its one registering edge moved by under 0.0002 degree a cycle from
+its eighth cycle on. Beside that, the trim bench wrote its own ngspice start-up file, which
+left out the ``ngbehavior=hsa`` of signoff's, so the trim deck read the kit in another
+compatibility mode than the whole testbench. It held 3.8 GB against the whole testbench's
+2.9 GB, and its steps were not those of the circuit that the whole testbench simulates.
+
+The trim bench now takes each code from steady state, in a transient of its own: reset,
+one baseband clock edge that registers a constant ACW, and 19 LO cycles, of which the last
+two 4-cycle windows are read. Code 31 runs once, at trim code 4, because the peaking path
+is stopped there, and code 35 runs once for each searched trim code. All runs share one
+ngspice session, so the circuit is read once, and each starts from its own operating
+point. The bench takes signoff's start-up file. The runs' last two windows differ by 0.0005
+to 0.0013 degree (row trim_settling, at most 0.02), and a run is the same, bit for bit, at
+any place in the session: the run at code 35 and trim code 4 wrote the same data as the
+second run of the CI search and as the sixth of the full search.

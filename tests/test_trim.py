@@ -445,3 +445,13 @@ def test_search_outside_signoff_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert trim.main(["search", "--codes", "ci"]) == 1
     assert "error" in capsys.readouterr().err
+
+
+def test_simulation_needs_the_signoff_start_up_file(tmp_path, monkeypatch):
+    print("running without signoff's start-up file")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "none"))
+    with pytest.raises(measure.MeasureError, match="spiceinit"):
+        trim.simulate(str(tmp_path), str(tmp_path / "trim.sp"), [trim.SWEEP_DATA])
+    monkeypatch.delenv("SPICE_USERINIT_DIR")
+    with pytest.raises(measure.MeasureError, match="spiceinit"):
+        trim.simulate(str(tmp_path), str(tmp_path / "trim.sp"), [trim.SWEEP_DATA])
