@@ -68,9 +68,9 @@ $(DECODER_DIR)/foudra_decoder.spice: $(DECODER_DIR)/foudra_decoder.json scripts/
 	python3 scripts/yosys_to_spice.py $< $(DECODER_KIT) $@
 
 # Trim search
-# The full search runs code 35 at every trim code, nine static runs and the
-# 16-code sweep in one ngspice session, so it runs here and CI only checks
-# the recorded code's neighbours.
+# The full search runs code 35 at every trim code, so it runs here, in four
+# ngspice sessions at once (about 12 GB), and CI only checks the recorded
+# code's neighbours.
 
 TRIM_OUT := build/signoff/trim_search
 
@@ -78,7 +78,7 @@ TRIM_OUT := build/signoff/trim_search
 # code looks like, so the record step decides: it takes only a complete search.
 .PHONY: trim
 trim: all
-	signoff sim signoff/foudra.toml trim --corner tt --samples 0 --out $(TRIM_OUT) -D trim_search=full \
+	signoff sim signoff/foudra.toml trim --corner tt --samples 0 --out $(TRIM_OUT) -D trim_search=full -D trim_sessions=4 \
 	    || echo "signoff sim reported a missed row or a failed run"
 	python3 scripts/trim.py record $(TRIM_OUT)/spec/trim/tt/command.log
 

@@ -180,6 +180,14 @@ The table below comes from ``make crossed``, run on 2026-12-21 (UTC) on the sche
      - 10.75, **missed**
      - 12.94, **missed**
      - 12.14, **missed**
+   * - rail_dead_time (lo_buffer.rail_dead_min_ps)
+     - at least 30 ps
+     - 81.07, met
+     - 54.26, met
+     - 80.91, met
+     - 73.25, met
+     - 39.51, met
+     - 40.04, met
    * - nonoverlap_min (unit.nonoverlap_min_ps)
      - at least 10 ps
      - 58.29, met
@@ -214,12 +222,12 @@ The table below comes from ``make crossed``, run on 2026-12-21 (UTC) on the sche
      - 10.15, **missed**
    * - array_ampm (array.array_ampm_pp_deg)
      - at most 8 deg
-     - 33.73, **missed**
-     - 15.04, **missed**
-     - 23.63, **missed**
-     - 20.53, **missed**
-     - 14.25, **missed**
-     - 13.23, **missed**
+     - 34.93, **missed**
+     - 16.02, **missed**
+     - 24.84, **missed**
+     - 21.74, **missed**
+     - 15.07, **missed**
+     - 14.01, **missed**
    * - lo_gate_pulse_min (lo_gate.lo_gate_pulse_min_pct)
      - at least 90 %
      - 99.23, met

@@ -676,7 +676,9 @@ one baseband clock edge that registers a constant ACW, and 19 LO cycles, of whic
 two 4-cycle windows are read. Code 31 runs once, at trim code 4, because the peaking path
 is stopped there, and code 35 runs once for each searched trim code. All runs share one
 ngspice session, so the circuit is read once, and each starts from its own operating
-point. The bench takes signoff's start-up file. The runs' last two windows differ by 0.0005
-to 0.0013 degree (row trim_settling, at most 0.02), and a run is the same, bit for bit, at
-any place in the session: the run at code 35 and trim code 4 wrote the same data as the
-second run of the CI search and as the sixth of the full search.
+point. The bench takes signoff's start-up file. In ``make trim`` (every trim code) and a CI
+search (trim codes 4, 5 and 6) on 2026-12-21 the runs' last two windows differed by 0.0005
+to 0.0013 degree (row trim_settling, at most 0.02). The four static runs that both searches made,
+and their 16-code sweeps, wrote the same data, bit for bit, although four of the five stood
+at other places in the session, so both read the same step for the same code. The full search recorded code 4, by
+0.15 degree over its nearer neighbour.

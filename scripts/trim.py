@@ -36,11 +36,17 @@ WINDOW_CYCLES = 4
 STATIC_WINDOWS = 4
 SETTLE_LIMIT_DEG = 0.02
 
+# Largest time steps. The trapezoidal rule bends the output network's
+# resonance with the step, and at 20 ps the step from code 31 to code 35 read
+# 0.06 to 0.09 deg away from its value at 10 ps, more than two trim codes
+# may differ by. The sweep keeps the whole testbench's step, so that its
+# AM-PM compares with that bench's.
+STATIC_MAX_STEP = 5e-12
+SWEEP_MAX_STEP = 20e-12
+
 PARAM_FILE = os.path.join("params", "trim.spice")
 WHOLE_DECK = os.path.join("benches", "whole.sp")
-DECK_FILE = "trim.sp"
 SWEEP_DATA = "sweep.dat"
-LOG_FILE = "trim.log"
 
 PARAM_PATTERN = re.compile(r"^\s*\.param\s+trim_code\s*=\s*(\S+)\s*$", re.IGNORECASE)
 INCLUDE_PATTERN = re.compile(r"^\s*\.include\s+\"?([^\s\"]+)\"?\s*$", re.IGNORECASE)
@@ -228,11 +234,27 @@ def circuit_files(root, netlist=None):
     return names
 
 
-def write_deck(path, runs, vdd, root, header, netlist):
+def sessions_of(runs, count):
+    """Split the static runs and the sweep over count ngspice sessions. One
+    session holds everything; with more, the sweep takes a session of its
+    own and the static runs are dealt over the others in turn."""
+    if count < 1:
+        raise MeasureError(f"{count} sessions: at least one is needed")
+    if count == 1:
+        return [(list(runs), True)]
+    static = [list(runs[index::count - 1]) for index in range(count - 1)]
+    return [(part, False) for part in static if part] + [([], True)]
+
+
+def session_outputs(runs, sweep):
+    return [data_name(code, trim) for code, trim in runs] + ([SWEEP_DATA] if sweep else [])
+
+
+def write_deck(path, runs, sweep, vdd, root, header, netlist):
     """One deck that expands the circuit once and runs each static run, then
-    the sweep, as a transient of its own from a fresh operating point."""
-    first_code, first_trim = runs[0]
-    first = static_sources(first_code, first_trim, vdd)
+    the sweep if asked, as a transient of its own from a fresh operating
+    point."""
+    first = static_sources(*runs[0], vdd) if runs else sweep_sources(vdd)
 
     lines = [
         "* Foudra trim search, whole circuit",
@@ -278,19 +300,20 @@ def write_deck(path, runs, vdd, root, header, netlist):
     for code, trim in runs:
         lines += [f"echo static run: code {code}, trim code {trim}"]
         lines += alter_lines(static_sources(code, trim, vdd))
-        lines += [f"tran 5p {_number(stop + EDGE)} 0 20p",
+        lines += [f"tran 5p {_number(stop + EDGE)} 0 {_number(STATIC_MAX_STEP)}",
                   "let out = v(out)", "let idd = -i(vvdd)", "let lo = v(lo_src)",
                   f"wrdata {data_name(code, trim)} out idd lo",
-                  "destroy all"]
-    lines += ["echo sweep: 16 codes at the mid trim code"]
-    lines += alter_lines(sweep_sources(vdd))
-    lines += [f"tran 5p {_number(sweep_stop() + EDGE)} 0 20p",
-              "let out = v(out)", "let idd = -i(vvdd)", "let lo = v(lo_src)",
-              f"wrdata {SWEEP_DATA} out idd lo",
-              "destroy all",
-              "rusage time",
-              ".endc",
-              ".end"]
+                  "destroy all",
+                  "rusage time"]
+    if sweep:
+        lines += ["echo sweep: 16 codes at the mid trim code"]
+        lines += alter_lines(sweep_sources(vdd))
+        lines += [f"tran 5p {_number(sweep_stop() + EDGE)} 0 {_number(SWEEP_MAX_STEP)}",
+                  "let out = v(out)", "let idd = -i(vvdd)", "let lo = v(lo_src)",
+                  f"wrdata {SWEEP_DATA} out idd lo",
+                  "destroy all",
+                  "rusage time"]
+    lines += [".endc", ".end"]
     with open(path, "w", encoding="ascii") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -306,12 +329,9 @@ def check_cells(netlist, decoder):
         raise MeasureError(f"the bench's cell list lacks {', '.join(missing)}, used by {decoder}")
 
 
-def simulate(folder, deck, outputs):
-    log = os.path.join(folder, LOG_FILE)
-    for name in outputs:
-        if os.path.exists(os.path.join(folder, name)):
-            os.remove(os.path.join(folder, name))
-
+def simulate(folder, decks):
+    """Run each (deck, outputs) in an ngspice of its own, all at once, and
+    fail on any error line, exit status or missing output."""
     # Take signoff's start-up file, as its deck benches do, so that ngspice
     # reads the kit in the same compatibility mode as the whole testbench
     init = os.path.join(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit")
@@ -322,15 +342,29 @@ def simulate(folder, deck, outputs):
         os.remove(local)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
 
-    with open(log, "w", encoding="ascii", errors="replace") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, env=environment, check=False)
-    with open(log, encoding="ascii", errors="replace") as handle:
-        failures = [line.strip() for line in handle if FAILURE_PATTERN.match(line)]
-    missing = [name for name in outputs if not os.path.isfile(os.path.join(folder, name))]
-    if result.returncode != 0 or failures or missing:
-        detail = failures[0] if failures else (f"no {missing[0]}" if missing else f"exit {result.returncode}")
-        raise MeasureError(f"ngspice failed ({detail}); see {log}")
+    running = []
+    for deck, outputs in decks:
+        for name in outputs:
+            if os.path.exists(os.path.join(folder, name)):
+                os.remove(os.path.join(folder, name))
+        log = os.path.splitext(deck)[0] + ".log"
+        handle = open(log, "w", encoding="ascii", errors="replace")
+        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT, env=environment)
+        running.append((process, handle, log, outputs))
+
+    problems = []
+    for process, handle, log, outputs in running:
+        status = process.wait()
+        handle.close()
+        with open(log, encoding="ascii", errors="replace") as text:
+            failures = [line.strip() for line in text if FAILURE_PATTERN.match(line)]
+        missing = [name for name in outputs if not os.path.isfile(os.path.join(folder, name))]
+        if status != 0 or failures or missing:
+            detail = failures[0] if failures else (f"no {missing[0]}" if missing else f"exit {status}")
+            problems.append(f"ngspice failed ({detail}); see {log}")
+    if problems:
+        raise MeasureError("; ".join(problems))
 
 
 # Measurement
@@ -481,7 +515,7 @@ def record(log, path=PARAM_FILE):
 
 # Command line
 
-def search(mode):
+def search(mode, sessions=1):
     folder = os.environ.get("SIGNOFF_DIR")
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
@@ -497,10 +531,13 @@ def search(mode):
              + f" (code/trim), recorded {recorded}, then the 16-code sweep at trim code {MID_TRIM}")
 
     check_cells(netlist, os.path.join(root, "build", "decoder", "foudra_decoder.spice"))
-    deck = os.path.join(folder, DECK_FILE)
-    write_deck(deck, runs, vdd, root, header, netlist)
-    progress(f"running ngspice on {deck}")
-    simulate(folder, deck, [data_name(code, trim) for code, trim in runs] + [SWEEP_DATA])
+    decks = []
+    for index, (part, sweep) in enumerate(sessions_of(runs, sessions)):
+        deck = os.path.join(folder, f"trim_{index}.sp")
+        write_deck(deck, part, sweep, vdd, root, header, netlist)
+        decks.append((deck, session_outputs(part, sweep)))
+    progress(f"running ngspice on {', '.join(deck for deck, _ in decks)}")
+    simulate(folder, decks)
 
     progress(f"measuring the runs in {folder}")
     return measure_folder(folder, runs, vdd, recorded)
@@ -517,6 +554,8 @@ def main(argv=None):
     run = commands.add_parser("search", help="simulate and measure, under signoff")
     run.add_argument("--codes", choices=("full", "ci"), default="ci",
                      help="every trim code, or the recorded code and its neighbours")
+    run.add_argument("--sessions", type=int, default=1,
+                     help="ngspice sessions at once, of about 2.9 GB each (default 1)")
     keep = commands.add_parser("record", help="write the best code of a full search into params/trim.spice")
     keep.add_argument("log", help="output of a full search")
     args = parser.parse_args(argv)
@@ -526,7 +565,7 @@ def main(argv=None):
             best = record(args.log)
             progress(f"wrote trim_code={best} into {PARAM_FILE}")
             return 0
-        result = search(args.codes)
+        result = search(args.codes, args.sessions)
     except (MeasureError, OSError) as error:
         print(f"trim.py: error: {error}", file=sys.stderr)
         return 1

@@ -225,7 +225,7 @@ def test_deck_runs_each_static_run_then_the_sweep(tmp_path):
     root = project(tmp_path / "project")
     cells = tmp_path / "cells.spice"
     cells.write_text(".subckt foudra_unit a b\n.ends\n")
-    trim.write_deck(str(deck), runs, VDD, str(root), "header.spice", str(cells))
+    trim.write_deck(str(deck), runs, True, VDD, str(root), "header.spice", str(cells))
     text = deck.read_text()
     assert f".include {root}/spice/foudra_core.spice" in text
     assert "trim.spice" not in text
@@ -242,7 +242,33 @@ def test_deck_runs_each_static_run_then_the_sweep(tmp_path):
         assert altered >= {"@vrst[pwl]", "@vbb[pwl]", "@vacw0[pwl]", "@vacw5[pwl]", "@vtrim2[pwl]"}
         start = number
     assert float(lines[trans[0]].split()[2]) == pytest.approx(trim.static_stop() + trim.EDGE, rel=1e-5)
+    assert float(lines[trans[0]].split()[4]) == pytest.approx(trim.STATIC_MAX_STEP, rel=1e-5)
     assert float(lines[trans[-1]].split()[2]) == pytest.approx(trim.sweep_stop() + trim.EDGE, rel=1e-5)
+    assert float(lines[trans[-1]].split()[4]) == pytest.approx(trim.SWEEP_MAX_STEP, rel=1e-5)
+
+    # A session of the sweep alone
+    trim.write_deck(str(deck), [], True, VDD, str(root), "header.spice", str(cells))
+    lines = deck.read_text().splitlines()
+    assert [line.split()[1] for line in lines if line.startswith("wrdata ")] == [trim.SWEEP_DATA]
+
+
+@pytest.mark.parametrize("count", [1, 2, 4, 12])
+def test_sessions_hold_every_run_once(count):
+    print(f"splitting a full search over {count} sessions")
+    runs = trim.static_runs(list(range(8)))
+    sessions = trim.sessions_of(runs, count)
+    held = [run for part, _ in sessions for run in part]
+    assert sorted(held) == sorted(runs)
+    assert [sweep for _, sweep in sessions].count(True) == 1
+    assert len(sessions) == min(count, len(runs) + 1)
+    if count > 1:
+        assert sessions[-1] == ([], True)
+    assert trim.session_outputs(*sessions[-1])[-1] == trim.SWEEP_DATA
+
+
+def test_no_session_fails():
+    with pytest.raises(measure.MeasureError):
+        trim.sessions_of(trim.static_runs([4]), 0)
 
 
 # Measurement on synthetic waves
@@ -450,8 +476,37 @@ def test_search_outside_signoff_fails(monkeypatch, capsys):
 def test_simulation_needs_the_signoff_start_up_file(tmp_path, monkeypatch):
     print("running without signoff's start-up file")
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "none"))
+    decks = [(str(tmp_path / "trim_0.sp"), [trim.SWEEP_DATA])]
     with pytest.raises(measure.MeasureError, match="spiceinit"):
-        trim.simulate(str(tmp_path), str(tmp_path / "trim.sp"), [trim.SWEEP_DATA])
+        trim.simulate(str(tmp_path), decks)
     monkeypatch.delenv("SPICE_USERINIT_DIR")
     with pytest.raises(measure.MeasureError, match="spiceinit"):
-        trim.simulate(str(tmp_path), str(tmp_path / "trim.sp"), [trim.SWEEP_DATA])
+        trim.simulate(str(tmp_path), decks)
+
+
+SMALL_DECK = """* Small deck
+v1 a 0 1
+r1 a 0 1k
+.control
+op
+let va = v(a)
+wrdata {name} va
+.endc
+.end
+"""
+
+
+def test_sessions_run_at_once_and_each_is_checked(tmp_path, monkeypatch):
+    print("running two small ngspice sessions, one of which writes nothing")
+    (tmp_path / "init").mkdir()
+    (tmp_path / "init" / ".spiceinit").write_text("set num_threads=1\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "init"))
+    (tmp_path / "trim_0.sp").write_text(SMALL_DECK.format(name="first.dat"))
+    (tmp_path / "trim_1.sp").write_text(SMALL_DECK.format(name="second.dat"))
+    decks = [(str(tmp_path / "trim_0.sp"), ["first.dat"]), (str(tmp_path / "trim_1.sp"), ["second.dat"])]
+    trim.simulate(str(tmp_path), decks)
+    assert (tmp_path / "first.dat").is_file() and (tmp_path / "second.dat").is_file()
+
+    (tmp_path / "trim_1.sp").write_text(SMALL_DECK.format(name="other.dat"))
+    with pytest.raises(measure.MeasureError, match="second.dat"):
+        trim.simulate(str(tmp_path), decks)

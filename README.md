@@ -167,7 +167,7 @@ The corners are:
 | array | `benches/array.sp` | both LO paths, both arrays (the extracted drawn array) and the output network with static codes 3, 17, 31 and 62: output phase per code, plate and gate timing of main unit 30 |
 | main_array | `benches/main_array.sp` | switch resistance of the drawn array alone (its own configuration) |
 | whole | `benches/whole.sp` | the whole circuit through 16 codes: power, efficiency, INL, AM-PM |
-| trim | `scripts/trim.py` | the phase step from code 31 to code 35 at the recorded trim code and its neighbours, and the untrimmed AM-PM |
+| trim | `scripts/trim.py` | the phase step from code 31 to code 35 at the recorded trim code and its neighbours, each code in a static run of its own, and the untrimmed AM-PM |
 
 The whole testbench feeds the LO (0 to vdd, 50 ps edges) through 50 ohm, runs bb_clk at
 f_LO/8 and steps the ACW through 2, 8, 12, 16, 20, 24, 28, 31, 35, 39, 43, 47, 51, 55, 59
@@ -190,24 +190,37 @@ six simulations at once. In the CI run above the spec check took 75 minutes and 
 
 ## Trim
 
-The peaking delay line's trim sets the skew between the two LO paths. `make trim` runs the
-trim bench at tt with every code 0 to 7: one transient steps the trim through pairs of code
-windows at 31 and 35 and takes the phase step between them, and `scripts/trim.py record`
-writes the code with the smallest step into `params/trim.spice`, which every testbench
-reads. CI runs the same bench with the recorded code and its two neighbours, and the row
-trim_recorded fails when the recorded code is no longer the best of the three. In the CI run
-above it failed: the three codes' steps moved by up to 0.2 degree against the full search,
-so code 4 came out best (Design failures, "Trim search cannot separate codes 4 and 5").
+The peaking delay line's trim sets the skew between the two LO paths. The trim bench
+(`scripts/trim.py`) takes the phase step from code 31 to code 35 from steady state. Each
+code runs in a transient of its own: reset, one baseband clock edge that registers a
+constant ACW, and 19 LO cycles, of which the last 4 give the phase. Code 31 runs once, at
+trim code 4, because the peaking path is stopped there, and code 35 runs once for each trim
+code searched. All runs share one ngspice session, so the circuit is read once, and each
+run starts from its own operating point. The row trim_settling holds the change between
+each run's last two 4-cycle windows under 0.02 degree. The bench then runs the 16 codes of
+the whole testbench at trim code 4 and prints the untrimmed AM-PM (ampm_untrimmed).
 
-The code now recorded, 5, came from `make trim` on the present circuit (the unit drawn in
-columns, both arrays extracted), run on 2026-12-21 on this machine: 64 minutes of wall
-time beside other simulations, with a peak of 3.81 GB (peak resident size from
+`make trim` searches every code 0 to 7, and `scripts/trim.py record` writes the code with
+the smallest step into `params/trim.spice`, which every testbench reads. It refuses a search
+whose runs had not settled. CI runs the same bench with the recorded code and its two
+neighbours, and the row trim_recorded fails when the recorded code is no longer the best of
+the three. A static run does not depend on the runs before it. Code 35 at trim code 4 wrote
+the same data, bit for bit, as the second run of the CI search below and as the sixth run
+of the full search, and so did trim codes 5 and 6 as its third and fourth runs and the full
+search's seventh and eighth, and the 16-code sweep after them.
+
+The code now recorded, 4, came from `make trim` on 2026-12-21 on this machine: 44.5 minutes
+of wall time, the first 31 of them beside a CI search, with a peak of 2.94 GB (both from
 `/usr/bin/time`). The phase steps from code 31 to code 35 were, for trim codes 0 to 7:
--0.89, -0.77, -0.46, -0.18, -0.10, +0.05, +0.34 and +0.32 degree, so code 5 is best by
-0.05 degree over code 4; the step from code 6 to 7 runs against the trend by 0.02 degree.
-Both margins are smaller than the 0.2 degree by which the steps moved in the CI search
-described above. The make trim search printed 19.5 degrees of AM-PM at trim code 4
-(ampm_untrimmed). The code recorded before, 3, came from the search on the single-row unit.
+-0.961, -0.708, -0.342, -0.192, -0.023, +0.174, +0.217 and +0.293 degree, so code 4 is best
+by 0.15 degree over its nearer neighbour. The runs' last two windows differed by 0.0005 to
+0.0013 degree. The same search printed 20.41 degrees of untrimmed AM-PM. The recorded code
+is the mid code, so the trimmed and untrimmed AM-PM at tt are the same circuit. The CI search
+(`signoff sim signoff/foudra.toml trim --corner tt`, codes 4, 5 and 6 with code 5 then
+recorded) took 31 minutes beside the full search and read the same steps. Earlier searches
+read each code's step from one long transient with the baseband clock running, which moved
+it by up to 0.2 degree with its place (Design failures, "Trim search cannot separate codes 4
+and 5").
 
 ## Sources
 
