@@ -36,11 +36,10 @@ Results
 
 The run below used the present design: the unit drawn in columns, the LO buffer whose
 non-overlap follows gate delays with a 1/2 first inverter in both rail chains, the
-compensation capacitors in every unit, the peaking LO gate, the recorded trim code 3, and
+compensation capacitors in every unit, the peaking LO gate, the recorded trim code 5, and
 in the unit and array testbenches the drawn array, from its extraction. The pass
-(``make -j2 crossed CROSSED_JOBS=1``) took about an hour beside other simulations on this
-machine. The row rail_dead_time was added to the sign-off after this pass and was not run
-at the crossings.
+(``make -j3 crossed``) took 14 minutes of wall time on this machine with nothing else
+running, and holds the row rail_dead_time.
 
 .. crossed-table-begin
 
@@ -222,12 +221,12 @@ The table below comes from ``make crossed``, run on 2026-12-21 (UTC) on the sche
      - 10.15, **missed**
    * - array_ampm (array.array_ampm_pp_deg)
      - at most 8 deg
-     - 34.93, **missed**
-     - 16.02, **missed**
-     - 24.84, **missed**
-     - 21.74, **missed**
-     - 15.07, **missed**
-     - 14.01, **missed**
+     - 35.91, **missed**
+     - 16.74, **missed**
+     - 25.82, **missed**
+     - 22.69, **missed**
+     - 15.65, **missed**
+     - 14.63, **missed**
    * - lo_gate_pulse_min (lo_gate.lo_gate_pulse_min_pct)
      - at least 90 %
      - 99.23, met
@@ -326,16 +325,18 @@ sign-off corners.
 enable_delay_change misses at every crossing (8.6 to 24.8 ps against 2 ps): it measures the
 compensation capacitors that every enabled unit switches onto its rails on purpose.
 
-array_ampm_main and array_ampm miss at every crossing, from 10.1 and 13.2 degrees at
-ff_rchigh_hot to 26.2 and 33.7 degrees at slow_cold, as at every sign-off corner. The
-passives move the AM-PM: with low-value passives at ss it is lower (19.8 and 23.6 degrees
+array_ampm_main and array_ampm miss at every crossing, from 10.2 and 14.6 degrees at
+ff_rchigh_hot to 26.2 and 35.9 degrees at slow_cold, as at every sign-off corner. The
+passives move the AM-PM: with low-value passives at ss it is lower (19.8 and 25.8 degrees
 at ss_rclow_cold).
 
 The printed row delay_line_lsb reaches 11.7 ps at ss and -40 C with either set of passives,
 and 9.8 ps at ss_rclow_hot, against its limit of 8 ps at tt. The step of the starved delay
 line follows the transistors and not the passives.
 
-Every other row is met at every crossing, the nine LO gate rows among them. The output
+rail_dead_time is met at every crossing, with 39.5 ps at ff_rchigh_cold the shortest
+against at least 30 ps. Every other row is met at every crossing, the nine LO gate rows
+among them. The output
 network's efficiency stays within 72.7 to 72.9 %, and its detuning moves with the
 capacitors alone.
 

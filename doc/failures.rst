@@ -674,11 +674,31 @@ compatibility mode than the whole testbench. It held 3.8 GB against the whole te
 The trim bench now takes each code from steady state, in a transient of its own: reset,
 one baseband clock edge that registers a constant ACW, and 19 LO cycles, of which the last
 two 4-cycle windows are read. Code 31 runs once, at trim code 4, because the peaking path
-is stopped there, and code 35 runs once for each searched trim code. All runs share one
-ngspice session, so the circuit is read once, and each starts from its own operating
-point. The bench takes signoff's start-up file. In ``make trim`` (every trim code) and a CI
-search (trim codes 4, 5 and 6) on 2026-12-21 the runs' last two windows differed by 0.0005
-to 0.0013 degree (row trim_settling, at most 0.02). The four static runs that both searches made,
-and their 16-code sweeps, wrote the same data, bit for bit, although four of the five stood
-at other places in the session, so both read the same step for the same code. The full search recorded code 4, by
-0.15 degree over its nearer neighbour.
+is stopped there, and code 35 runs once for each searched trim code. Each run starts from
+its own operating point, and the bench takes signoff's start-up file. With time steps of
+at most 20 ps, as in the whole testbench, ``make trim`` and a CI search (trim codes 4, 5
+and 6) on 2026-12-21 read the same steps, and their four common runs wrote the same data,
+bit for bit, although three of them stood at other places in the session. The full search
+chose code 4, with a step of -0.023 degree against +0.174 for code 5.
+
+That choice was not the circuit's. Static runs at code 31 and at code 35 with trim codes 3,
+4 and 5, one at a time, gave these steps and phases as the largest time step shrank:
+
+========================  ===========  ===========  ===========
+Largest time step          20 ps        10 ps        5 ps
+========================  ===========  ===========  ===========
+Step at trim code 3        -0.192       -0.299       -0.302
+Step at trim code 4        -0.023       -0.084       -0.088
+Step at trim code 5        +0.174       +0.082       +0.075
+Phase of code 31           102.89       104.27       104.70
+========================  ===========  ===========  ===========
+
+The trapezoidal rule bends the output network's resonance with the time step, so the
+output phase moves by 1.8 degrees from 5 to 20 ps, and the step between two codes by up to
+0.1 degree, more than codes 4 and 5 differ by. The static runs now take steps of at most
+5 ps, which move a step by under 0.01 degree against 10 ps. ``make trim`` with them (four
+ngspice sessions at once, 22 minutes) recorded code 5, with steps of -0.088 and +0.075
+degree at codes 4 and 5, and the runs' last two windows differed by at most 0.00024 degree
+(row trim_settling, at most 0.02). The sweep of the trim bench and the whole testbench
+keep 20 ps steps, so their output phases carry the same bend. How much of it differs from
+code to code, and so enters the AM-PM rows, was not measured.

@@ -193,34 +193,32 @@ six simulations at once. In the CI run above the spec check took 75 minutes and 
 The peaking delay line's trim sets the skew between the two LO paths. The trim bench
 (`scripts/trim.py`) takes the phase step from code 31 to code 35 from steady state. Each
 code runs in a transient of its own: reset, one baseband clock edge that registers a
-constant ACW, and 19 LO cycles, of which the last 4 give the phase. Code 31 runs once, at
-trim code 4, because the peaking path is stopped there, and code 35 runs once for each trim
-code searched. All runs share one ngspice session, so the circuit is read once, and each
-run starts from its own operating point. The row trim_settling holds the change between
-each run's last two 4-cycle windows under 0.02 degree. The bench then runs the 16 codes of
-the whole testbench at trim code 4 and prints the untrimmed AM-PM (ampm_untrimmed).
+constant ACW, and 19 LO cycles with time steps of at most 5 ps, of which the last 4 give the
+phase. Code 31 runs once, at trim code 4, because the peaking path is stopped there, and
+code 35 runs once for each trim code searched. Runs that share an ngspice session read the
+circuit once, and each starts from its own operating point. The row trim_settling holds
+the change between each run's last two 4-cycle windows under 0.02 degree. The bench then
+runs the 16 codes of the whole testbench at trim code 4, with that bench's time steps, and
+prints the untrimmed AM-PM (ampm_untrimmed).
 
-`make trim` searches every code 0 to 7, and `scripts/trim.py record` writes the code with
-the smallest step into `params/trim.spice`, which every testbench reads. It refuses a search
-whose runs had not settled. CI runs the same bench with the recorded code and its two
-neighbours, and the row trim_recorded fails when the recorded code is no longer the best of
-the three. A static run does not depend on the runs before it. Code 35 at trim code 4 wrote
-the same data, bit for bit, as the second run of the CI search below and as the sixth run
-of the full search, and so did trim codes 5 and 6 as its third and fourth runs and the full
-search's seventh and eighth, and the 16-code sweep after them.
+`make trim` searches every code 0 to 7 in four ngspice sessions at once (about 12 GB), and
+`scripts/trim.py record` writes the code with the smallest step into `params/trim.spice`,
+which every testbench reads. It refuses a search whose runs had not settled. CI runs the
+same bench in one session with the recorded code and its two neighbours, and the row
+trim_recorded fails when the recorded code is no longer the best of the three. A static run
+does not depend on what ran before it in its session: the four static runs of a CI search
+made while code 4 was recorded (code 31, and code 35 at trim codes 3, 4 and 5) wrote the
+same data, bit for bit, as the same runs of the full search below, although each of the
+three runs at code 35 followed other runs there.
 
-The code now recorded, 4, came from `make trim` on 2026-12-21 on this machine: 44.5 minutes
-of wall time, the first 31 of them beside a CI search, with a peak of 2.94 GB (both from
-`/usr/bin/time`). The phase steps from code 31 to code 35 were, for trim codes 0 to 7:
--0.961, -0.708, -0.342, -0.192, -0.023, +0.174, +0.217 and +0.293 degree, so code 4 is best
-by 0.15 degree over its nearer neighbour. The runs' last two windows differed by 0.0005 to
-0.0013 degree. The same search printed 20.41 degrees of untrimmed AM-PM. The recorded code
-is the mid code, so the trimmed and untrimmed AM-PM at tt are the same circuit. The CI search
-(`signoff sim signoff/foudra.toml trim --corner tt`, codes 4, 5 and 6 with code 5 then
-recorded) took 31 minutes beside the full search and read the same steps. Earlier searches
-read each code's step from one long transient with the baseband clock running, which moved
-it by up to 0.2 degree with its place (Design failures, "Trim search cannot separate codes 4
-and 5").
+The code now recorded, 5, came from `make trim` on 2026-12-21 on this machine: 22 minutes
+of wall time beside that CI search, and 2.94 GB at most in one session (`/usr/bin/time`).
+The phase steps from code 31 to code 35 were, for trim codes 0 to 7: -1.035, -0.761,
+-0.513, -0.302, -0.088, +0.075, +0.224 and +0.353 degree, so code 5 is best by 0.013 degree
+over code 4. The runs' last two windows differed by at most 0.00024 degree. A code's step
+moved by under 0.01 degree when the time steps went from 10 to 5 ps, and by 0.06 to 0.10
+degree from 20 to 10 ps, where the search chose code 4 (Design failures, "Trim search cannot
+separate codes 4 and 5"). The CI search takes about 50 minutes alone.
 
 ## Sources
 
