@@ -185,10 +185,13 @@ seeded OFDM calculation. The cases below came from that reading.
        fixed inverters, and the code window cannot shrink), and the EVM and model sweeps
        would take CI to 85 to 123 minutes at 25 minutes a whole-length run.
      - serious
-     - The CI budget is a table of measured jobs. The trim search is now four short static
-       runs and one 16-code sweep in a single ngspice session; the model's sweep is to hold
-       8 codes and the EVM's windows are to be shorter; the whole run is to be cut at its
-       source, the count of kit device instances.
+     - The CI budget is a table of measured jobs. The trim search in CI is now four short
+       static runs and one 16-code sweep in one ngspice session, which starts with the
+       first benches. Under signoff's start-up file ngspice read and expanded the whole
+       circuit in about 20 s, so a run's time is its transient, most of it spent loading
+       the kit's devices; the whole run is to be cut at that source, the count of kit
+       device instances. The model's sweep is to hold 8 codes and the EVM's windows are to
+       be shorter.
      - CI wall time recorded in the README at each landing; the model and EVM sweeps are
        not built yet and stand in the list of open items
    * - 23

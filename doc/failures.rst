@@ -693,12 +693,13 @@ Step at trim code 5        +0.174       +0.082       +0.075
 Phase of code 31           102.89       104.27       104.70
 ========================  ===========  ===========  ===========
 
-The trapezoidal rule bends the output network's resonance with the time step, so the
-output phase moves by 1.8 degrees from 5 to 20 ps, and the step between two codes by up to
-0.1 degree, more than codes 4 and 5 differ by. The static runs now take steps of at most
-5 ps, which move a step by under 0.01 degree against 10 ps. ``make trim`` with them (four
-ngspice sessions at once, 22 minutes) recorded code 5, with steps of -0.088 and +0.075
-degree at codes 4 and 5, and the runs' last two windows differed by at most 0.00024 degree
-(row trim_settling, at most 0.02). The sweep of the trim bench and the whole testbench
-keep 20 ps steps, so their output phases carry the same bend. How much of it differs from
-code to code, and so enters the AM-PM rows, was not measured.
+The output phase moved by 1.38 degrees from 20 to 10 ps and by 0.43 from 10 to 5 ps, about
+as the square of the step, which is how the trapezoidal rule warps the frequency of a
+resonant network. The step between two codes moved by up to 0.11 degree from 20 to 5 ps,
+far more than the sizes of the steps at codes 4 and 5 differ by. The static runs now take
+steps of at most 5 ps, which move a step by under 0.01 degree against 10 ps. ``make trim``
+with them (four ngspice sessions at once, 22 minutes) recorded code 5, with steps of -0.088
+and +0.075 degree at codes 4 and 5, and the runs' last two windows differed by at most
+0.00024 degree (row trim_settling, at most 0.02). The sweep of the trim bench and the whole
+testbench keep 20 ps steps, so their output phases carry the same shift. How much of it
+differs from code to code, and so enters the AM-PM rows, was not measured.

@@ -36,11 +36,11 @@ WINDOW_CYCLES = 4
 STATIC_WINDOWS = 4
 SETTLE_LIMIT_DEG = 0.02
 
-# Largest time steps. The trapezoidal rule bends the output network's
-# resonance with the step, and at 20 ps the step from code 31 to code 35 read
-# 0.06 to 0.09 deg away from its value at 10 ps, more than two trim codes
-# may differ by. The sweep keeps the whole testbench's step, so that its
-# AM-PM compares with that bench's.
+# Largest time steps. The output phase moves with the square of the step,
+# and at 20 ps the step from code 31 to code 35 read 0.06 to 0.11 deg away
+# from its value at 10 ps, more than two trim codes may differ by. The sweep
+# keeps the whole testbench's step, so that its AM-PM compares with that
+# bench's.
 STATIC_MAX_STEP = 5e-12
 SWEEP_MAX_STEP = 20e-12
 

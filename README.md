@@ -177,7 +177,11 @@ not shorter: at code 8 the output phase in the fifth cycle of its window was sti
 degrees from its settled value (0.05 LSB in amplitude), against the 0.1 degree and 0.1 LSB
 that a shorter window would have to show. The decoder runs as kit standard cells at
 transistor level on its own supply, with kit buffers driving the enable buses, so the
-efficiency counts the LO gates, LO buffers, delay lines and arrays only.
+efficiency counts the LO gates, LO buffers, delay lines and arrays only. The testbench
+takes time steps of at most 20 ps. At that step a static run at code 31 read an output
+phase 1.8 degrees away from the same run at 5 ps (Design failures, "Trim search cannot
+separate codes 4 and 5"). How much of that differs from code to code, and so enters the AM-
+PM rows, was not measured.
 
 With both arrays extracted a whole-circuit run holds about 2.9 GB: 2.94 GB peak resident
 size from `/usr/bin/time` on the single-row unit drawn before (`signoff sim
@@ -216,7 +220,7 @@ of wall time beside that CI search, and 2.94 GB at most in one session (`/usr/bi
 The phase steps from code 31 to code 35 were, for trim codes 0 to 7: -1.035, -0.761,
 -0.513, -0.302, -0.088, +0.075, +0.224 and +0.353 degree, so code 5 is best by 0.013 degree
 over code 4. The runs' last two windows differed by at most 0.00024 degree. A code's step
-moved by under 0.01 degree when the time steps went from 10 to 5 ps, and by 0.06 to 0.10
+moved by under 0.01 degree when the time steps went from 10 to 5 ps, and by 0.06 to 0.11
 degree from 20 to 10 ps, where the search chose code 4 (Design failures, "Trim search cannot
 separate codes 4 and 5"). The CI search takes about 50 minutes alone.
 
