@@ -186,8 +186,8 @@ seeded OFDM calculation. The cases below came from that reading.
        would take CI to 85 to 123 minutes at 25 minutes a whole-length run.
      - serious
      - The CI budget is a table of measured jobs. The trim search in CI is now four short
-       static runs and one 16-code sweep in one ngspice session, which starts with the
-       first benches. Under signoff's start-up file ngspice read and expanded the whole
+       static runs and one 16-code sweep, in two ngspice sessions at once. Under signoff's
+       start-up file ngspice read and expanded the whole
        circuit in about 20 s, so a run's time is its transient, most of it spent loading
        the kit's devices; the whole run is to be cut at that source, the count of kit
        device instances. The model's sweep is to hold 8 codes and the EVM's windows are to

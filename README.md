@@ -208,12 +208,12 @@ prints the untrimmed AM-PM (ampm_untrimmed).
 `make trim` searches every code 0 to 7 in four ngspice sessions at once (about 12 GB), and
 `scripts/trim.py record` writes the code with the smallest step into `params/trim.spice`,
 which every testbench reads. It refuses a search whose runs had not settled. CI runs the
-same bench in one session with the recorded code and its two neighbours, and the row
-trim_recorded fails when the recorded code is no longer the best of the three. A static run
-does not depend on what ran before it in its session: the four static runs of a CI search
-made while code 4 was recorded (code 31, and code 35 at trim codes 3, 4 and 5) wrote the
-same data, bit for bit, as the same runs of the full search below, although each of the
-three runs at code 35 followed other runs there.
+same bench in two sessions at once, the static runs and the sweep, with the recorded code
+and its two neighbours, and the row trim_recorded fails when the recorded code is no longer
+the best of the three. A static run does not depend on what ran before it in its session:
+the four static runs of a CI search made while code 4 was recorded (code 31, and code 35 at
+trim codes 3, 4 and 5) wrote the same data, bit for bit, as the same runs of the full
+search below, although each of the three runs at code 35 followed other runs there.
 
 The code now recorded, 5, came from `make trim` on 2026-12-21 on this machine: 22 minutes
 of wall time beside that CI search, and 2.94 GB at most in one session (`/usr/bin/time`).
