@@ -29,29 +29,30 @@ the earlier plate edges of the higher codes, which are the main source of AM-PM.
 ## Results
 
 Every figure below comes from one `signoff run` of `signoff/foudra.toml` (`.ci/run` on a
-clean clone of commit f0cb751 of this design, 2026-12-21, 79 minutes; the commits after it
-change only `signoff/pending`, the documents and a label in the LO buffer schematic, whose
-netlist stays the same). It ended in SIGNOFF FAIL only
-because two rows that it failed, inl and trim_recorded, were not yet listed in
-`signoff/pending`; they are listed now, so every row that failed stands there. The transistor rows of the specification come
-from the whole circuit with the drawn array, extracted (capacitance only), as both the main
-and the peaking array, every other block as transistors from its schematic, and the decoder
-as kit standard cells. The block rows come from each block's schematic, except the unit
-and array rows, which hold the extracted array. The drawn array's own configuration
-(`signoff/foudra_main_array.toml`) passed in the same run: no DRC error in either deck, LVS
-matched, and a switch resistance of 9.46 ohm at ss_cold against 10 (extracted layout).
+clean clone of commit d9a3be3 of this design with an empty HOME, 2026-12-21, 38 minutes;
+the commits after it change only `signoff/pending`, the documents and comments). It ended
+in SIGNOFF OPEN: every row that failed stands in `signoff/pending`. The transistor rows of
+the specification come from the whole circuit with the drawn array, extracted (capacitance
+only), as both the main and the peaking array, every other block as transistors from its
+schematic, and the decoder as kit standard cells. The block rows come from each block's
+schematic, except the unit and array rows, which hold the extracted array. The drawn
+array's own configuration (`signoff/foudra_main_array.toml`) passed in the same run: no DRC
+error in either deck, LVS matched, and a switch resistance of 9.46 ohm at ss_cold against
+10 (extracted layout). The circuit is the one of the CI run before, at the same trim code
+5, and every figure of the whole, array and block benches came out the same to the digits
+shown.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| pout: output power at code 62 | at least 13 dBm | 15.20 | 12.29 | 12.69 | 16.54 | missed, open |
-| efficiency_full: efficiency at code 62 | at least 30 % | 30.6 | 23.5 | 24.4 | 32.3 | missed, open |
-| efficiency_backoff: efficiency at code 31 | at least 22 % | 20.7 | 17.5 | 17.1 | 21.8 | missed, open |
+| pout: output power at code 62 | at least 13 dBm | 15.20 | 12.29 | 12.69 | 16.54 | missed, out of reach with the present drive |
+| efficiency_full: efficiency at code 62 | at least 30 % | 30.6 | 23.5 | 24.4 | 32.3 | missed, out of reach with the present drive |
+| efficiency_backoff: efficiency at code 31 | at least 22 % | 20.7 | 17.5 | 17.1 | 21.8 | missed, out of reach with the present drive |
 | efficiency_backoff_stretch | at least 28 % at tt | 20.7 | | | | missed (stretch) |
 | supply_power: supply power at code 62 | at most 120 mW at tt | 108.2 | | | | met |
-| inl: static AM-AM INL, 6 mismatch samples at tt | at most 1 LSB | 1.0035 (samples 0.92 to 1.0035, nominal 0.95) | | | | missed, open |
+| inl: static AM-AM INL, 6 mismatch samples at tt | at most 1 LSB | 1.0035 (samples 0.92 to 1.0035, nominal 0.95) | | | | missed, out of reach with the present drive |
 | inl_corners: INL at each corner, nominal (own, stretch) | at most 1 LSB | 0.95 | 3.98 | 2.41 | 0.71 | missed (stretch) |
-| ampm: AM-PM peak to peak, trim code held | at most 8 deg | 21.2 | 36.6 | 32.1 | 14.6 | missed, open |
-| ampm_untrimmed: AM-PM at trim code 4 | printed | 19.5 | | | | printed |
+| ampm: AM-PM peak to peak, trim code held | at most 8 deg | 21.2 | 36.6 | 32.1 | 14.6 | missed, out of reach with the present drive |
+| ampm_untrimmed: AM-PM at trim code 4 | printed | 20.4 | | | | printed |
 | function_typical: rising steps at tt | at least 15 | 15 | | | | met |
 | function: rising steps | at least 15 | 15 | 15 | 15 | 15 | met |
 | model_agreement, evm, decoder rows | | | | | | not built |
@@ -82,7 +83,8 @@ The project's own rows from the same run:
 | switch_resistance | at most 10 ohm | 7.70 | 9.48 | 9.46 | 6.43 | met |
 | array_ampm_main | at most 4 deg | 13.3 | 26.2 | 21.1 | 9.4 | missed, open |
 | array_ampm | at most 8 deg | 19.0 | 35.9 | 30.5 | 12.1 | missed, open |
-| trim_recorded | 0 at tt | -1 (steps +0.01, +0.11, +0.14 deg at codes 4, 5, 6) | | | | missed, open |
+| trim_recorded | 0 at tt | 0 (steps -0.088, +0.075, +0.224 deg at codes 4, 5, 6) | | | | met |
+| trim_settling | at most 0.02 deg at tt | 0.00011 | | | | met |
 
 The non-overlap rows come from the unit testbench on unit 30 of the drawn array
 (extracted). In the CI run before this one, on the schematic unit, nonoverlap_min and
@@ -96,15 +98,18 @@ The whole circuit does its job at every corner (15 rising steps), meets the supp
 and meets full-power efficiency at tt and ff_cold. INL under mismatch misses by 0.0035 LSB
 in one of the six samples. It misses the power at the slow corners, the full-power
 efficiency at the slow corners, the efficiency at code 31 at every corner, AM-PM, and the
-non-overlap of the drawn unit. The unit is now drawn in nine columns a side (Main array
-layout, "Unit cell"), which cut each unit side's inner wiring from about 99 to about 60 fF,
-and halved the array's area (Design failures, "Unit drawn in columns"). Against the CI run
-of the single-row unit, the efficiency rose by 0.0 to 3.1 points at code 62 and 1.1 to 2.5
-points at code 31, the power at ss_hot by 0.45 dB and the AM-PM at ss_cold fell from 38.1
-to 36.6 degrees, while the power at ss_cold fell by 0.36 dB, the AM-PM at tt rose from
-15.3 to 21.2 degrees and the INL under mismatch from 0.79 to 1.0035 LSB. Each row that is not met
-stands in `signoff/pending` with its reason, and the Design failures document records
-every attempt with its figures.
+non-overlap of the drawn unit. Fifteen recorded attempts (Design failures) traded these
+rows against each other within the present switch drive, so they stand unmet with their
+best figures until the drive is rebuilt to the budget of the architecture's Switch drive
+section. The unit is now drawn in nine columns a side (Main array layout, "Unit cell"),
+which cut each unit side's inner wiring from about 99 to about 60 fF, and halved the
+array's area (Design failures, "Unit drawn in columns"). Against the CI run of the single-
+row unit, the efficiency rose by 0.0 to 3.1 points at code 62 and 1.1 to 2.5 points at code
+31, the power at ss_hot by 0.45 dB and the AM-PM at ss_cold fell from 38.1 to 36.6 degrees,
+while the power at ss_cold fell by 0.36 dB, the AM-PM at tt rose from 15.3 to 21.2 degrees
+and the INL under mismatch from 0.79 to 1.0035 LSB. Each row that is not met stands in
+`signoff/pending` with its reason, and the Design failures document records every attempt
+with its figures.
 
 ## Getting started
 
@@ -183,14 +188,18 @@ phase 1.8 degrees away from the same run at 5 ps (Design failures, "Trim search 
 separate codes 4 and 5"). How much of that differs from code to code, and so enters the AM-
 PM rows, was not measured.
 
-With both arrays extracted a whole-circuit run holds about 2.9 GB: 2.94 GB peak resident
-size from `/usr/bin/time` on the single-row unit drawn before (`signoff sim
-signoff/foudra.toml whole` at the four corners, 2026-12-21), where those runs took 26 to 32
-minutes of wall time with five simulations at once on this machine, and 2.93 GB read from
-the process table on the unit drawn in columns. The first cut, on schematic arrays
-with 50 fF rail estimates, took 12 minutes and 1.9 GB alone. `make signoff` therefore runs
-six simulations at once. In the CI run above the spec check took 75 minutes and `.ci/run`
-79 minutes on 8 cores, over the 45-minute aim; the time of each run in it was not read.
+With both arrays extracted a whole-circuit run holds 2.94 GB (peak resident size from
+`/usr/bin/time`). Under signoff's start-up file ngspice reads and expands the circuit in
+about 20 s (`rusage all` in a trim search: 1.3 s loading, 14.8 s expanding, 4.0 s parsing),
+so a run's time is its transient, three quarters of it spent loading the kit's devices.
+`make signoff` runs six simulations at once. In the CI run above `.ci/run` took 38.4
+minutes of wall time and 231 minutes of CPU on 8 cores (`/usr/bin/time`), with at most 20.6
+GB in use on the machine (`free`, read every 15 s). From the times of each run's files, the
+whole testbench took 16 to 23 minutes a run with six at once and 14 to 15 minutes in its
+second wave, the trim bench 18 minutes (its static runs, with the sweep beside them in a
+session of its own), the array testbench 3 to 4 minutes a corner, every other bench under 2
+minutes, and the planted fault 48 s. The CI run before, with the trim search in one long
+transient after the first wave, took 79 minutes.
 
 ## Trim
 
@@ -221,8 +230,11 @@ The phase steps from code 31 to code 35 were, for trim codes 0 to 7: -1.035, -0.
 -0.513, -0.302, -0.088, +0.075, +0.224 and +0.353 degree, so code 5 is best by 0.013 degree
 over code 4. The runs' last two windows differed by at most 0.00024 degree. A code's step
 moved by under 0.01 degree when the time steps went from 10 to 5 ps, and by 0.06 to 0.11
-degree from 20 to 10 ps, where the search chose code 4 (Design failures, "Trim search cannot
-separate codes 4 and 5"). The CI search takes about 50 minutes alone.
+degree from 20 to 10 ps, where the search chose code 4 (Design failures, "Trim search
+cannot separate codes 4 and 5"). In the CI run above the search at codes 4, 5 and 6 took 18
+minutes beside the whole testbench's second wave, read steps of -0.088, +0.075 and +0.224
+degree, and wrote the same data, bit for bit, as the same runs and the sweep of this full
+search, so trim_recorded was met.
 
 ## Sources
 
