@@ -191,15 +191,16 @@ PM rows, was not measured.
 With both arrays extracted a whole-circuit run holds 2.94 GB (peak resident size from
 `/usr/bin/time`). Under signoff's start-up file ngspice reads and expands the circuit in
 about 20 s (`rusage all` in a trim search: 1.3 s loading, 14.8 s expanding, 4.0 s parsing),
-so a run's time is its transient, three quarters of it spent loading the kit's devices.
-`make signoff` runs six simulations at once. In the CI run above `.ci/run` took 38.4
-minutes of wall time and 231 minutes of CPU on 8 cores (`/usr/bin/time`), with at most 20.6
-GB in use on the machine (`free`, read every 15 s). From the times of each run's files, the
-whole testbench took 16 to 23 minutes a run with six at once and 14 to 15 minutes in its
-second wave, the trim bench 18 minutes (its static runs, with the sweep beside them in a
-session of its own), the array testbench 3 to 4 minutes a corner, every other bench under 2
-minutes, and the planted fault 48 s. The CI run before, with the trim search in one long
-transient after the first wave, took 79 minutes.
+so a run's time is its transient, of which that search spent three quarters loading the
+kit's devices. `make signoff` runs six simulations at once. In the CI run above `.ci/run`
+took 38.4 minutes of wall time and 231 minutes of CPU on 8 cores (`/usr/bin/time`), with at
+most 20.6 GB in use on the machine (`free`, read every 15 s). From the times of each run's
+files, the whole testbench took 16 to 23 minutes a run with six at once and 14 to 15
+minutes in its second wave, the trim bench 18 minutes (its static runs, with the sweep
+beside them in a session of its own), the array testbench 3 to 4 minutes a corner, every
+other bench under 2 minutes, and the planted fault 48 s. The CI run before, with the trim
+search in one long transient after the first wave, took 79 minutes. The first cut, on
+schematic arrays with 50 fF rail estimates, took 12 minutes and 1.9 GB a whole run alone.
 
 ## Trim
 
