@@ -103,13 +103,13 @@ rows against each other within the present switch drive, so they stand unmet wit
 best figures until the drive is rebuilt to the budget of the architecture's Switch drive
 section. The unit is now drawn in nine columns a side (Main array layout, "Unit cell"),
 which cut each unit side's inner wiring from about 99 to about 60 fF, and halved the
-array's area (Design failures, "Unit drawn in columns"). Against the CI run of the single-
-row unit, the efficiency rose by 0.0 to 3.1 points at code 62 and 1.1 to 2.5 points at code
-31, the power at ss_hot by 0.45 dB and the AM-PM at ss_cold fell from 38.1 to 36.6 degrees,
-while the power at ss_cold fell by 0.36 dB, the AM-PM at tt rose from 15.3 to 21.2 degrees
-and the INL under mismatch from 0.79 to 1.0035 LSB. Each row that is not met stands in
-`signoff/pending` with its reason, and the Design failures document records every attempt
-with its figures.
+array's area (Design failures, "Unit drawn in columns"). Against the CI run of the
+single-row unit, the efficiency rose by 0.0 to 3.1 points at code 62 and 1.1 to 2.5 points
+at code 31, the power at ss_hot by 0.45 dB and the AM-PM at ss_cold fell from 38.1 to 36.6
+degrees, while the power at ss_cold fell by 0.36 dB, the AM-PM at tt rose from 15.3 to 21.2
+degrees and the INL under mismatch from 0.79 to 1.0035 LSB. Each row that is not met stands
+in `signoff/pending` with its reason, and the Design failures document records every
+attempt with its figures.
 
 ## Getting started
 
@@ -185,8 +185,8 @@ transistor level on its own supply, with kit buffers driving the enable buses, s
 efficiency counts the LO gates, LO buffers, delay lines and arrays only. The testbench
 takes time steps of at most 20 ps. At that step a static run at code 31 read an output
 phase 1.8 degrees away from the same run at 5 ps (Design failures, "Trim search cannot
-separate codes 4 and 5"). How much of that differs from code to code, and so enters the AM-
-PM rows, was not measured.
+separate codes 4 and 5"). How much of that differs from code to code, and so enters the
+AM-PM rows, was not measured.
 
 With both arrays extracted a whole-circuit run holds 2.94 GB (peak resident size from
 `/usr/bin/time`). Under signoff's start-up file ngspice reads and expands the circuit in
