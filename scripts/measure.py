@@ -165,19 +165,26 @@ def wrap_degrees(angle):
     return 180.0 - (180.0 - angle) % 360.0
 
 
+def output_phasor(waves, t0, t1):
+    """Amplitude (V) of out and its phase against lo (degrees, wrapped)
+    over [t0, t1]."""
+    t = waves["time"]
+    out = fundamental(t, waves["out"], F_LO, t0, t1)
+    lo = fundamental(t, waves["lo"], F_LO, t0, t1)
+    if abs(lo) == 0:
+        raise MeasureError(f"no LO fundamental from {t0:.6g} s to {t1:.6g} s")
+    return abs(out), wrap_degrees(math.degrees(np.angle(out) - np.angle(lo)))
+
+
 def measure_codes(waves, vdd, codes=CODES):
     """Amplitude (V), phase against lo (degrees) and supply power (W) of
     each code window."""
-    t = waves["time"]
     amplitudes, phases, supply_powers = [], [], []
     for code, t0, t1 in windows(codes):
-        out = fundamental(t, waves["out"], F_LO, t0, t1)
-        lo = fundamental(t, waves["lo"], F_LO, t0, t1)
-        if abs(lo) == 0:
-            raise MeasureError(f"no LO fundamental in the window of code {code}")
-        amplitudes.append(abs(out))
-        phases.append(wrap_degrees(math.degrees(np.angle(out) - np.angle(lo))))
-        supply_powers.append(vdd * average(t, waves["idd"], t0, t1))
+        amplitude, phase = output_phasor(waves, t0, t1)
+        amplitudes.append(amplitude)
+        phases.append(phase)
+        supply_powers.append(vdd * average(waves["time"], waves["idd"], t0, t1))
     return amplitudes, phases, supply_powers
 
 

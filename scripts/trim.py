@@ -8,8 +8,6 @@ import re
 import subprocess
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -372,15 +370,11 @@ def simulate(folder, decks):
 def static_phases(waves):
     """Amplitude (V) and phase against lo (degrees) of each window of a
     static run."""
-    t = waves["time"]
     amplitudes, phases = [], []
     for t0, t1 in static_windows():
-        out = measure.fundamental(t, waves["out"], measure.F_LO, t0, t1)
-        lo = measure.fundamental(t, waves["lo"], measure.F_LO, t0, t1)
-        if abs(lo) == 0:
-            raise MeasureError(f"no LO fundamental from {t0:.6g} s to {t1:.6g} s")
-        amplitudes.append(abs(out))
-        phases.append(measure.wrap_degrees(math.degrees(np.angle(out) - np.angle(lo))))
+        amplitude, phase = measure.output_phasor(waves, t0, t1)
+        amplitudes.append(amplitude)
+        phases.append(phase)
     return amplitudes, phases
 
 
