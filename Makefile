@@ -69,7 +69,7 @@ $(DECODER_DIR)/foudra_decoder.spice: $(DECODER_DIR)/foudra_decoder.json scripts/
 
 # Trim search
 # The full search runs code 35 at every trim code, so it runs here, in four
-# ngspice sessions at once (about 12 GB), and CI only checks the recorded
+# ngspice sessions of about 2.9 GB at once, and CI only checks the recorded
 # code's neighbours.
 
 TRIM_OUT := build/signoff/trim_search

@@ -38,8 +38,8 @@ The run below used the present design: the unit drawn in columns, the LO buffer 
 non-overlap follows gate delays with a 1/2 first inverter in both rail chains, the
 compensation capacitors in every unit, the peaking LO gate, the recorded trim code 5, and
 in the unit and array testbenches the drawn array, from its extraction. The pass
-(``make -j3 crossed``) took 14 minutes of wall time on this machine with nothing else
-running, and holds the row rail_dead_time.
+(``make -j3 crossed``) took 14 minutes of wall time on this machine, the first 6 of them
+beside a trim search, and holds the row rail_dead_time.
 
 .. crossed-table-begin
 

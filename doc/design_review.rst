@@ -187,9 +187,9 @@ seeded OFDM calculation. The cases below came from that reading.
      - serious
      - The CI budget is a table of measured jobs. The trim search in CI is now four short
        static runs and one 16-code sweep, in two ngspice sessions at once. Under signoff's
-       start-up file ngspice read and expanded the whole
-       circuit in about 20 s, so a run's time is its transient, most of it spent loading
-       the kit's devices; the whole run is to be cut at that source, the count of kit
+       start-up file ngspice read and expanded the whole circuit in about 20 s (a trim
+       search, ``rusage all``), so a run's time is its transient, most of it spent loading
+       the kit's devices. The whole run is to be cut at that source, the count of kit
        device instances. The model's sweep is to hold 8 codes and the EVM's windows are to
        be shorter.
      - CI wall time recorded in the README at each landing; the model and EVM sweeps are
@@ -200,7 +200,9 @@ seeded OFDM calculation. The cases below came from that reading.
        code-35 runs picks the wrong neighbour.
      - moderate
      - Each static run reads its last two 4-cycle windows and prints their difference,
-       which must stay under 0.02 degree.
+       which must stay under 0.02 degree. A shared bias of another kind was found and
+       removed: at 20 ps time steps the step at a trim code moved by up to 0.11 degree
+       against 5 ps, so the static runs take 5 ps steps.
      - trim testbench, rows trim_settling and trim_recorded
 
 A reading of the switch drive after both arrays were drawn added cases 18 to 23, with hand

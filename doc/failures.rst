@@ -648,8 +648,11 @@ INL under mismatch after the column floorplan
 With the unit drawn in columns and both rail chains evened (trim code 5), the CI run gave a
 nominal INL of 0.95 LSB at tt and 0.92 to 1.00 LSB over the six mismatch samples, so sample
 2 misses the row inl by 0.0035 LSB. The single-row unit had given 0.74 nominal and 0.64 to
-0.79 over the same samples. The cause is not analysed yet, and the row stands in the list of
-open items.
+0.79 over the same samples. In the nominal run at tt of the CI run of d9a3be3, which gave
+the same figures, the peaking half rises 0.0284 V a code (codes 31 to 62) against the main
+half's 0.0301 V (codes 2 to 31), so the curve bows above the line through code 62 by up to
+0.95 LSB at codes 28 and 31, and a sample's mismatch adds the rest. No attempt has aimed at
+this row yet, so it is not claimed out of reach, and it stands in the list of open items.
 
 Trim search cannot separate codes 4 and 5
 -----------------------------------------
@@ -661,15 +664,16 @@ and trim_recorded missed. The same code's step moved by up to 0.2 degree with it
 the transient, against 0.07 degree in an earlier pair of searches, and by more than the step
 changes from one code to the next near the best code.
 
-Two causes were found in the bench itself. A static run at code 31 with the baseband clock
-running, its output phase read cycle by cycle, showed that each clock edge moved the phase
-of its LO cycle by about 0.1 degree, and that over one baseband period in the middle of the
-run the pattern turned over and lifted a 4-cycle window by 0.065 degree. The same run with
-the clock stopped after its one registering edge moved by under 0.0002 degree a cycle from
-its eighth cycle on. Beside that, the trim bench wrote its own ngspice start-up file, which
-left out the ``ngbehavior=hsa`` of signoff's, so the trim deck read the kit in another
-compatibility mode than the whole testbench. It held 3.8 GB against the whole testbench's
-2.9 GB, and its steps were not those of the circuit that the whole testbench simulates.
+Two causes were found in the bench itself. A static run of the whole circuit (both arrays
+extracted, tt) at code 31 with the baseband clock running, its output phase read cycle by
+cycle, showed that each clock edge moved the phase of its LO cycle by about 0.1 degree, and
+that over one baseband period in the middle of the run the pattern turned over and lifted a
+4-cycle window by 0.065 degree. The same run with the clock stopped after its one
+registering edge moved by under 0.0002 degree a cycle from cycle 11 on. Beside that, the
+trim bench wrote its own ngspice start-up file, which left out the ``ngbehavior=hsa`` of
+signoff's, so the trim deck read the kit in another compatibility mode than the whole
+testbench. It held 3.8 GB against the whole testbench's 2.9 GB, and its steps were not
+those of the circuit that the whole testbench simulates.
 
 The trim bench now takes each code from steady state, in a transient of its own: reset,
 one baseband clock edge that registers a constant ACW, and 19 LO cycles, of which the last
@@ -681,8 +685,9 @@ and 6) on 2026-12-21 read the same steps, and their four common runs wrote the s
 bit for bit, although three of them stood at other places in the session. The full search
 chose code 4, with a step of -0.023 degree against +0.174 for code 5.
 
-That choice was not the circuit's. Static runs at code 31 and at code 35 with trim codes 3,
-4 and 5, one at a time, gave these steps and phases as the largest time step shrank:
+That choice was not the circuit's. The table gives the steps and the phase of code 31 as
+the largest time step shrank (whole circuit, both arrays extracted, tt). The 20 ps column
+comes from that full search, the 10 and 5 ps columns from static runs made one at a time.
 
 ========================  ===========  ===========  ===========
 Largest time step          20 ps        10 ps        5 ps

@@ -49,7 +49,7 @@ shown.
 | efficiency_backoff: efficiency at code 31 | at least 22 % | 20.7 | 17.5 | 17.1 | 21.8 | missed, out of reach with the present drive |
 | efficiency_backoff_stretch | at least 28 % at tt | 20.7 | | | | missed (stretch) |
 | supply_power: supply power at code 62 | at most 120 mW at tt | 108.2 | | | | met |
-| inl: static AM-AM INL, 6 mismatch samples at tt | at most 1 LSB | 1.0035 (samples 0.92 to 1.0035, nominal 0.95) | | | | missed, out of reach with the present drive |
+| inl: static AM-AM INL, 6 mismatch samples at tt | at most 1 LSB | 1.0035 (samples 0.92 to 1.0035, nominal 0.95) | | | | missed, open |
 | inl_corners: INL at each corner, nominal (own, stretch) | at most 1 LSB | 0.95 | 3.98 | 2.41 | 0.71 | missed (stretch) |
 | ampm: AM-PM peak to peak, trim code held | at most 8 deg | 21.2 | 36.6 | 32.1 | 14.6 | missed, out of reach with the present drive |
 | ampm_untrimmed: AM-PM at trim code 4 | printed | 20.4 | | | | printed |
@@ -98,10 +98,10 @@ The whole circuit does its job at every corner (15 rising steps), meets the supp
 and meets full-power efficiency at tt and ff_cold. INL under mismatch misses by 0.0035 LSB
 in one of the six samples. It misses the power at the slow corners, the full-power
 efficiency at the slow corners, the efficiency at code 31 at every corner, AM-PM, and the
-non-overlap of the drawn unit. Fifteen recorded attempts (Design failures) traded these
-rows against each other within the present switch drive, so they stand unmet with their
-best figures until the drive is rebuilt to the budget of the architecture's Switch drive
-section. The unit is now drawn in nine columns a side (Main array layout, "Unit cell"),
+non-overlap of the drawn unit. Fifteen recorded attempts (Design failures) traded the power,
+efficiency, AM-PM and non-overlap rows against each other within the present switch drive,
+so they stand unmet with their best figures until the drive is rebuilt to the budget of the
+architecture's Switch drive section. The INL has no attempt of its own yet. The unit is now drawn in nine columns a side (Main array layout, "Unit cell"),
 which cut each unit side's inner wiring from about 99 to about 60 fF, and halved the
 array's area (Design failures, "Unit drawn in columns"). Against the CI run of the
 single-row unit, the efficiency rose by 0.0 to 3.1 points at code 62 and 1.1 to 2.5 points
@@ -215,27 +215,28 @@ the change between each run's last two 4-cycle windows under 0.02 degree. The be
 runs the 16 codes of the whole testbench at trim code 4, with that bench's time steps, and
 prints the untrimmed AM-PM (ampm_untrimmed).
 
-`make trim` searches every code 0 to 7 in four ngspice sessions at once (about 12 GB), and
-`scripts/trim.py record` writes the code with the smallest step into `params/trim.spice`,
-which every testbench reads. It refuses a search whose runs had not settled. CI runs the
-same bench in two sessions at once, the static runs and the sweep, with the recorded code
-and its two neighbours, and the row trim_recorded fails when the recorded code is no longer
-the best of the three. A static run does not depend on what ran before it in its session:
-the four static runs of a CI search made while code 4 was recorded (code 31, and code 35 at
-trim codes 3, 4 and 5) wrote the same data, bit for bit, as the same runs of the full
-search below, although each of the three runs at code 35 followed other runs there.
+`make trim` searches every code 0 to 7 in four ngspice sessions of about 2.9 GB at once,
+and `scripts/trim.py record` writes the code with the smallest step into
+`params/trim.spice`, which every testbench reads. It refuses a search whose runs had not
+settled. CI runs the same bench in two sessions at once, the static runs and the sweep,
+with the recorded code and its two neighbours, and the row trim_recorded fails when the
+recorded code is no longer the best of the three. A static run does not depend on what ran
+before it in its session: the four static runs of a CI search made while code 4 was
+recorded (code 31, and code 35 at trim codes 3, 4 and 5) wrote the same data, bit for bit,
+as the same runs of the full search below, although each of the three runs at code 35
+followed other runs there.
 
-The code now recorded, 5, came from `make trim` on 2026-12-21 on this machine: 22 minutes
-of wall time beside that CI search, and 2.94 GB at most in one session (`/usr/bin/time`).
-The phase steps from code 31 to code 35 were, for trim codes 0 to 7: -1.035, -0.761,
--0.513, -0.302, -0.088, +0.075, +0.224 and +0.353 degree, so code 5 is best by 0.013 degree
-over code 4. The runs' last two windows differed by at most 0.00024 degree. A code's step
-moved by under 0.01 degree when the time steps went from 10 to 5 ps, and by 0.06 to 0.11
-degree from 20 to 10 ps, where the search chose code 4 (Design failures, "Trim search
-cannot separate codes 4 and 5"). In the CI run above the search at codes 4, 5 and 6 took 18
-minutes beside the whole testbench's second wave, read steps of -0.088, +0.075 and +0.224
-degree, and wrote the same data, bit for bit, as the same runs and the sweep of this full
-search, so trim_recorded was met.
+The code now recorded, 5, came from `make trim` (whole circuit, both arrays extracted) on
+2026-12-21 on this machine: 22 minutes of wall time beside that CI search, and 2.94 GB at
+most in one session (`/usr/bin/time`). The phase steps from code 31 to code 35 were, for
+trim codes 0 to 7: -1.035, -0.761, -0.513, -0.302, -0.088, +0.075, +0.224 and +0.353
+degree, so code 5 is best by 0.013 degree over code 4. The runs' last two windows differed
+by at most 0.00024 degree. A code's step moved by under 0.01 degree when the time steps
+went from 10 to 5 ps, and by 0.06 to 0.11 degree from 20 to 10 ps, where the search chose
+code 4 (Design failures, "Trim search cannot separate codes 4 and 5"). In the CI run above
+the search at codes 4, 5 and 6 took 18 minutes beside the whole testbench's second wave,
+read steps of -0.088, +0.075 and +0.224 degree, and wrote the same data, bit for bit, as
+the same runs and the sweep of this full search, so trim_recorded was met.
 
 ## Sources
 
