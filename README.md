@@ -29,16 +29,16 @@ the earlier plate edges of the higher codes, which are the main source of AM-PM.
 ## Results
 
 Every figure below comes from one `signoff run` of `signoff/foudra.toml` (`.ci/run` on a
-clean clone of commit d9a3be3 of this design with an empty HOME, 2026-12-21, 38 minutes;
-the commits after it change only `signoff/pending`, the documents and comments). It ended
-in SIGNOFF OPEN: every row that failed stands in `signoff/pending`. The transistor rows of
-the specification come from the whole circuit with the drawn array, extracted (capacitance
+clean clone of commit 500da82 of this design with an empty HOME, 2026-12-21, 35 minutes;
+the commits after it change only `signoff/pending` and the documents). It ended in SIGNOFF
+OPEN: every row that failed stands in `signoff/pending`. The transistor rows of the
+specification come from the whole circuit with the drawn array, extracted (capacitance
 only), as both the main and the peaking array, every other block as transistors from its
 schematic, and the decoder as kit standard cells. The block rows come from each block's
 schematic, except the unit and array rows, which hold the extracted array. The drawn
 array's own configuration (`signoff/foudra_main_array.toml`) passed in the same run: no DRC
 error in either deck, LVS matched, and a switch resistance of 9.46 ohm at ss_cold against
-10 (extracted layout). The circuit is the one of the CI run before, at the same trim code
+10 (extracted layout). The circuit is the one of the CI runs before, at the same trim code
 5, and every figure of the whole, array and block benches came out the same to the digits
 shown.
 
@@ -193,14 +193,16 @@ With both arrays extracted a whole-circuit run holds 2.94 GB (peak resident size
 about 20 s (`rusage all` in a trim search: 1.3 s loading, 14.8 s expanding, 4.0 s parsing),
 so a run's time is its transient, of which that search spent three quarters loading the
 kit's devices. `make signoff` runs six simulations at once. In the CI run above `.ci/run`
-took 38.4 minutes of wall time and 231 minutes of CPU on 8 cores (`/usr/bin/time`), with at
+took 34.7 minutes of wall time and 210 minutes of CPU on 8 cores (`/usr/bin/time`), with at
 most 20.6 GB in use on the machine (`free`, read every 15 s). From the times of each run's
-files, the whole testbench took 16 to 23 minutes a run with six at once and 14 to 15
-minutes in its second wave, the trim bench 18 minutes (its static runs, with the sweep
+files, the whole testbench took 13 to 19 minutes a run with six at once and about 15
+minutes in its second wave, the trim bench 19 minutes (its static runs, with the sweep
 beside them in a session of its own), the array testbench 3 to 4 minutes a corner, every
-other bench under 2 minutes, and the planted fault 48 s. The CI run before, with the trim
-search in one long transient after the first wave, took 79 minutes. The first cut, on
-schematic arrays with 50 fF rail estimates, took 12 minutes and 1.9 GB a whole run alone.
+other bench under 2 minutes, and the planted fault 44 s. A CI run of d9a3be3 just before,
+with the same benches, took 38.4 minutes and 231 of CPU, and the CI run of the design
+before the trim bench was rebuilt, with the trim search in one long transient after the
+first wave, took 79 minutes. The first cut, on schematic arrays with 50 fF rail estimates,
+took 12 minutes and 1.9 GB a whole run alone.
 
 ## Trim
 
@@ -234,7 +236,7 @@ degree, so code 5 is best by 0.013 degree over code 4. The runs' last two window
 by at most 0.00024 degree. A code's step moved by under 0.01 degree when the time steps
 went from 10 to 5 ps, and by 0.06 to 0.11 degree from 20 to 10 ps, where the search chose
 code 4 (Design failures, "Trim search cannot separate codes 4 and 5"). In the CI run above
-the search at codes 4, 5 and 6 took 18 minutes beside the whole testbench's second wave,
+the search at codes 4, 5 and 6 took 19 minutes beside the whole testbench's second wave,
 read steps of -0.088, +0.075 and +0.224 degree, and wrote the same data, bit for bit, as
 the same runs and the sweep of this full search, so trim_recorded was met.
 
