@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -84,13 +85,17 @@ def read_waveforms(path, names=COLUMNS):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def windows(codes=CODES):
+def windows(codes=CODES, cycles_per_code=CYCLES_PER_CODE, settle_cycles=SETTLE_CYCLES,
+            measure_cycles=MEASURE_CYCLES):
     """Return (code, t0, t1) of each measured window in seconds."""
+    if settle_cycles + measure_cycles > cycles_per_code:
+        raise MeasureError(f"{settle_cycles} + {measure_cycles} cycles do not fit in a code of "
+                           f"{cycles_per_code}")
     result = []
     for index, code in enumerate(codes):
-        start = (RESET_PERIODS + index) * CYCLES_PER_CODE / F_LO
-        t0 = start + SETTLE_CYCLES / F_LO
-        t1 = start + (SETTLE_CYCLES + MEASURE_CYCLES) / F_LO
+        start = (RESET_PERIODS + index) * cycles_per_code / F_LO
+        t0 = start + settle_cycles / F_LO
+        t1 = start + (settle_cycles + measure_cycles) / F_LO
         result.append((code, t0, t1))
     return result
 
@@ -176,11 +181,11 @@ def output_phasor(waves, t0, t1):
     return abs(out), wrap_degrees(math.degrees(np.angle(out) - np.angle(lo)))
 
 
-def measure_codes(waves, vdd, codes=CODES):
+def measure_codes(waves, vdd, codes=CODES, **timing):
     """Amplitude (V), phase against lo (degrees) and supply power (W) of
-    each code window."""
+    each code window. timing takes the keywords of windows."""
     amplitudes, phases, supply_powers = [], [], []
-    for code, t0, t1 in windows(codes):
+    for code, t0, t1 in windows(codes, **timing):
         amplitude, phase = output_phasor(waves, t0, t1)
         amplitudes.append(amplitude)
         phases.append(phase)
@@ -331,9 +336,37 @@ def format_value(value):
     return f"{value:.6g}"
 
 
-class _Parser(argparse.ArgumentParser):
+class Parser(argparse.ArgumentParser):
     def error(self, message):
         self.exit(2, f"{self.prog}: error: {message}\n")
+
+
+FIGURE_PATTERN = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def read_figures(path):
+    """Every 'name = number' line of a log, each name once."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    figures = {}
+    with open(path, encoding="ascii", errors="replace") as handle:
+        for line in handle:
+            match = FIGURE_PATTERN.match(line)
+            if not match:
+                continue
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                continue
+            if match.group(1) in figures:
+                raise MeasureError(f"{path}: {match.group(1)} is printed twice")
+            figures[match.group(1)] = value
+    return figures
+
+
+def print_figures(result):
+    for name, value in result.items():
+        print(f"{name} = {format_value(value)}")
 
 
 def _supply_voltage(option):
@@ -350,7 +383,7 @@ def _supply_voltage(option):
 
 
 def main(argv=None):
-    parser = _Parser(prog="measure.py", description="Figures of the Foudra benches.")
+    parser = Parser(prog="measure.py", description="Figures of the Foudra benches.")
     benches = parser.add_subparsers(dest="bench", required=True)
     whole = benches.add_parser("whole", help="figures of the whole-circuit code sweep")
     whole.add_argument("--vdd", help="supply voltage in V (default: $SIGNOFF_VDD)")
@@ -372,8 +405,7 @@ def main(argv=None):
         print(f"measure.py: error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in result.items():
-        print(f"{name} = {format_value(value)}")
+    print_figures(result)
     return 0
 
 

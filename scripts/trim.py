@@ -1,15 +1,15 @@
 #!/usr/bin/env python3
 # Peaking delay line trim search
 
-import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import core_deck  # noqa: E402
 import measure  # noqa: E402
+from core_deck import EDGE, ACW_BITS, TRIM_BITS, PARAM_FILE, check_cells, simulate  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 LOW_CODE = 31
@@ -17,9 +17,6 @@ HIGH_CODE = 35
 SWEEP_CODES = measure.CODES
 MID_TRIM = 4
 TRIM_CODES = tuple(range(8))
-TRIM_BITS = 3
-ACW_BITS = 6
-EDGE = 50e-12
 
 # Static runs: reset released at 1.5 LO cycles, the code registered by one
 # baseband clock edge at cycle 2, then windows of 4 LO cycles from cycle 3.
@@ -42,18 +39,9 @@ SETTLE_LIMIT_DEG = 0.02
 STATIC_MAX_STEP = 5e-12
 SWEEP_MAX_STEP = 20e-12
 
-PARAM_FILE = os.path.join("params", "trim.spice")
-WHOLE_DECK = os.path.join("benches", "whole.sp")
 SWEEP_DATA = "sweep.dat"
 
 PARAM_PATTERN = re.compile(r"^\s*\.param\s+trim_code\s*=\s*(\S+)\s*$", re.IGNORECASE)
-INCLUDE_PATTERN = re.compile(r"^\s*\.include\s+\"?([^\s\"]+)\"?\s*$", re.IGNORECASE)
-SUBCKT_PATTERN = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
-FIGURE_PATTERN = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-
-# ngspice prints these on a run that ended early or a deck it could not read
-FAILURE_PATTERN = re.compile(r"^\s*(error\b|.*simulation\(s\) aborted|.*timestep too small)",
-                             re.IGNORECASE)
 
 
 def progress(message):
@@ -94,15 +82,15 @@ def static_windows():
 
 
 def bb_period():
-    return measure.CYCLES_PER_CODE / measure.F_LO
+    return core_deck.bb_period()
 
 
 def sweep_start(index):
-    return (measure.RESET_PERIODS + index) * bb_period()
+    return core_deck.sweep_start(index)
 
 
 def sweep_stop():
-    return sweep_start(len(SWEEP_CODES))
+    return core_deck.sweep_stop(len(SWEEP_CODES))
 
 
 def read_recorded(path=PARAM_FILE):
@@ -124,20 +112,6 @@ def read_recorded(path=PARAM_FILE):
 
 # Source waveforms, as PWL point lists in seconds and volts
 
-def steps_pwl(levels, change_times, vdd):
-    """Points of a logic signal that takes levels[i] (0 or 1) from
-    change_times[i] on, with EDGE ramps. levels[0] holds from time 0."""
-    points = [(0.0, vdd * levels[0])]
-    for previous, bit, time in zip(levels, levels[1:], change_times[1:]):
-        if bit != previous:
-            points += [(time, vdd * previous), (time + EDGE, vdd * bit)]
-    return points
-
-
-def bit_levels(values, bit):
-    return [(value >> bit) & 1 for value in values]
-
-
 def static_sources(code, trim, vdd):
     """PWL points of every driven source of one static run."""
     period = 1 / measure.F_LO
@@ -154,82 +128,16 @@ def static_sources(code, trim, vdd):
 
 def sweep_sources(vdd):
     """PWL points of the 16-code sweep at the mid trim code, timed as in the
-    whole testbench: reset for 1.5 baseband periods, each code set half a
-    period ahead of the edge that registers it."""
-    period = bb_period()
-    release = (measure.RESET_PERIODS - 0.5) * period
-    sources = {"vrst": [(0.0, 0.0), (release, 0.0), (release + EDGE, vdd)], "vbb": sweep_clock(vdd)}
-    values = [0] + list(SWEEP_CODES)
-    times = [0.0] + [sweep_start(index) - period / 2 for index in range(len(SWEEP_CODES))]
-    for bit in range(ACW_BITS):
-        sources[f"vacw{bit}"] = steps_pwl(bit_levels(values, bit), times, vdd)
-    for bit in range(TRIM_BITS):
-        sources[f"vtrim{bit}"] = [(0.0, vdd * ((MID_TRIM >> bit) & 1))]
-    return sources
-
-
-def sweep_clock(vdd):
-    """The baseband clock of the whole testbench: rising at each code
-    boundary from time 0, high for half a period."""
-    period = bb_period()
-    points = []
-    for index in range(measure.RESET_PERIODS + len(SWEEP_CODES) + 1):
-        start = index * period
-        points += [(start, 0.0), (start + EDGE, vdd),
-                   (start + period / 2, vdd), (start + period / 2 + EDGE, 0.0)]
-    return points
-
-
-def _number(value):
-    return f"{value:.6e}"
-
-
-def _pwl_text(points):
-    # A source needs two points; a constant holds to the end of any run
-    if len(points) == 1:
-        points = points + [(1.0, points[0][1])]
-    return " ".join(f"{_number(time)} {_number(level)}" for time, level in points)
-
-
-def alter_lines(sources):
-    return [f"alter @{name}[pwl] = [ {_pwl_text(points)} ]" for name, points in sorted(sources.items())]
+    whole testbench."""
+    return core_deck.sweep_sources(vdd, SWEEP_CODES, MID_TRIM)
 
 
 # Deck
 
-def subcircuits(path):
-    with open(path, encoding="ascii", errors="replace") as handle:
-        return set(SUBCKT_PATTERN.findall(handle.read()))
-
-
 def circuit_files(root, netlist=None):
     """Files that the whole testbench includes, less the trim parameter,
     so that both decks hold the same circuit."""
-    path = os.path.join(root, WHOLE_DECK)
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    with open(path, encoding="ascii", errors="replace") as handle:
-        names = [match.group(1) for match in map(INCLUDE_PATTERN.match, handle) if match]
-    names = [name for name in names if os.path.normpath(name) != PARAM_FILE]
-    if not names:
-        raise MeasureError(f"{path}: no .include of the circuit")
-
-    # Drop a file whose cells signoff already gives, as it does for a deck,
-    # so that an extracted cell is not defined twice
-    if netlist is not None:
-        given = subcircuits(netlist)
-        kept = []
-        for name in names:
-            local = os.path.join(root, name)
-            if not os.path.isfile(local):
-                raise MeasureError(f"{path}: includes {name}, which does not exist")
-            defined = subcircuits(local)
-            if defined and defined <= given:
-                progress(f"taking {', '.join(sorted(defined))} from the signoff netlist, not {name}")
-                continue
-            kept.append(name)
-        names = kept
-    return names
+    return core_deck.circuit_files(root, netlist, progress=progress)
 
 
 def sessions_of(runs, count):
@@ -253,116 +161,22 @@ def write_deck(path, runs, sweep, vdd, root, header, netlist):
     the sweep if asked, as a transient of its own from a fresh operating
     point."""
     first = static_sources(*runs[0], vdd) if runs else sweep_sources(vdd)
-
-    lines = [
-        "* Foudra trim search, whole circuit",
-        "",
-        f".include {header}",
-        f".include {netlist}",
-        *[f".include {os.path.join(root, name)}" for name in circuit_files(root, netlist)],
-        "",
-        "vvdd vdd 0 {vdd}",
-        "vvddd vddd 0 {vdd}",
-        f"vlo lo_src 0 pulse(0 {{vdd}} 0 {_number(EDGE)} {_number(EDGE)} "
-        f"{_number(0.5 / measure.F_LO - EDGE)} {_number(1 / measure.F_LO)})",
-        "rlo lo_src lo_in 50",
-        f"vbb bb_src 0 pwl({_pwl_text(first['vbb'])})",
-        "rbb bb_src bb_clk 50",
-        f"vrst rst_src 0 pwl({_pwl_text(first['vrst'])})",
-        "rrst rst_src rst_n 50",
-    ]
-    for bit in reversed(range(ACW_BITS)):
-        lines.append(f"vacw{bit} acw{bit}_src 0 pwl({_pwl_text(first[f'vacw{bit}'])})")
-        lines.append(f"racw{bit} acw{bit}_src acw[{bit}] 50")
-    for bit in reversed(range(TRIM_BITS)):
-        lines.append(f"vtrim{bit} trim{bit}_src 0 pwl({_pwl_text(first[f'vtrim{bit}'])})")
-        lines.append(f"rtrim{bit} trim{bit}_src trim[{bit}] 1k")
-    lines += [
-        "",
-        "xcore lo_in bb_clk rst_n acw[5] acw[4] acw[3] acw[2] acw[1] acw[0] trim[2] trim[1] trim[0]",
-        "+ main_p main_m peak_p peak_m vdd vddd 0 foudra_core",
-        "xnetwork main_p main_m peak_p peak_m out 0 foudra_output_network",
-        "rload out 0 50",
-        "",
-        ".option klu",
-        ".save v(out) v(lo_src) i(vvdd)",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-    ]
+    lines = ["* Foudra trim search, whole circuit", ""]
+    lines += core_deck.core_lines(first, root, header, netlist, progress=progress)
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
     # Static runs, then the sweep, each with every source set afresh
     stop = static_stop()
     for code, trim in runs:
         lines += [f"echo static run: code {code}, trim code {trim}"]
-        lines += alter_lines(static_sources(code, trim, vdd))
-        lines += [f"tran 5p {_number(stop + EDGE)} 0 {_number(STATIC_MAX_STEP)}",
-                  "let out = v(out)", "let idd = -i(vvdd)", "let lo = v(lo_src)",
-                  f"wrdata {data_name(code, trim)} out idd lo",
-                  "destroy all",
-                  "rusage time"]
+        lines += core_deck.run_lines(static_sources(code, trim, vdd), stop, STATIC_MAX_STEP,
+                                     data_name(code, trim))
     if sweep:
         lines += ["echo sweep: 16 codes at the mid trim code"]
-        lines += alter_lines(sweep_sources(vdd))
-        lines += [f"tran 5p {_number(sweep_stop() + EDGE)} 0 {_number(SWEEP_MAX_STEP)}",
-                  "let out = v(out)", "let idd = -i(vvdd)", "let lo = v(lo_src)",
-                  f"wrdata {SWEEP_DATA} out idd lo",
-                  "destroy all",
-                  "rusage time"]
+        lines += core_deck.run_lines(sweep_sources(vdd), sweep_stop(), SWEEP_MAX_STEP, SWEEP_DATA)
     lines += [".endc", ".end"]
     with open(path, "w", encoding="ascii") as handle:
         handle.write("\n".join(lines) + "\n")
-
-
-def check_cells(netlist, decoder):
-    """Name the kit cells of the decoder that the netlist lacks, ahead
-    of ngspice, which would only say that a subcircuit is unknown."""
-    defined = subcircuits(netlist)
-    with open(decoder, encoding="ascii", errors="replace") as handle:
-        used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\s*$", handle.read(), re.MULTILINE))
-    missing = sorted(used - defined)
-    if missing:
-        raise MeasureError(f"the bench's cell list lacks {', '.join(missing)}, used by {decoder}")
-
-
-def simulate(folder, decks):
-    """Run each (deck, outputs) in an ngspice of its own, all at once, and
-    fail on any error line, exit status or missing output."""
-    # Take signoff's start-up file, as its deck benches do, so that ngspice
-    # reads the kit in the same compatibility mode as the whole testbench
-    init = os.path.join(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit")
-    if not os.path.isfile(init):
-        raise MeasureError("no .spiceinit in SPICE_USERINIT_DIR, which signoff sets")
-    local = os.path.join(folder, ".spiceinit")
-    if os.path.exists(local):
-        os.remove(local)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-
-    running = []
-    for deck, outputs in decks:
-        for name in outputs:
-            if os.path.exists(os.path.join(folder, name)):
-                os.remove(os.path.join(folder, name))
-        log = os.path.splitext(deck)[0] + ".log"
-        handle = open(log, "w", encoding="ascii", errors="replace")
-        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                   stderr=subprocess.STDOUT, env=environment)
-        running.append((process, handle, log, outputs))
-
-    problems = []
-    for process, handle, log, outputs in running:
-        status = process.wait()
-        handle.close()
-        with open(log, encoding="ascii", errors="replace") as text:
-            failures = [line.strip() for line in text if FAILURE_PATTERN.match(line)]
-        missing = [name for name in outputs if not os.path.isfile(os.path.join(folder, name))]
-        if status != 0 or failures or missing:
-            detail = failures[0] if failures else (f"no {missing[0]}" if missing else f"exit {status}")
-            problems.append(f"ngspice failed ({detail}); see {log}")
-    if problems:
-        raise MeasureError("; ".join(problems))
 
 
 # Measurement
@@ -451,29 +265,10 @@ def measure_folder(folder, runs, vdd, recorded):
 
 # Recording the result
 
-def read_figures(path):
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    figures = {}
-    with open(path, encoding="ascii", errors="replace") as handle:
-        for line in handle:
-            match = FIGURE_PATTERN.match(line)
-            if not match:
-                continue
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                continue
-            if match.group(1) in figures:
-                raise MeasureError(f"{path}: {match.group(1)} is printed twice")
-            figures[match.group(1)] = value
-    return figures
-
-
 def record(log, path=PARAM_FILE):
     """Write the best code of a full search log into the parameter file.
     A search whose static runs had not settled is refused."""
-    figures = read_figures(log)
+    figures = measure.read_figures(log)
     steps = {}
     for trim in TRIM_CODES:
         name = f"step_t{trim}_deg"
@@ -524,7 +319,7 @@ def search(mode, sessions=1):
              + " ".join(f"{code}/{trim}" for code, trim in runs)
              + f" (code/trim), recorded {recorded}, then the 16-code sweep at trim code {MID_TRIM}")
 
-    check_cells(netlist, os.path.join(root, "build", "decoder", "foudra_decoder.spice"))
+    check_cells(netlist, os.path.join(root, core_deck.DECODER_NETLIST))
     decks = []
     for index, (part, sweep) in enumerate(sessions_of(runs, sessions)):
         deck = os.path.join(folder, f"trim_{index}.sp")
@@ -537,13 +332,8 @@ def search(mode, sessions=1):
     return measure_folder(folder, runs, vdd, recorded)
 
 
-class _Parser(argparse.ArgumentParser):
-    def error(self, message):
-        self.exit(2, f"{self.prog}: error: {message}\n")
-
-
 def main(argv=None):
-    parser = _Parser(prog="trim.py", description="Trim search of the peaking LO delay line.")
+    parser = measure.Parser(prog="trim.py", description="Trim search of the peaking LO delay line.")
     commands = parser.add_subparsers(dest="command", required=True)
     run = commands.add_parser("search", help="simulate and measure, under signoff")
     run.add_argument("--codes", choices=("full", "ci"), default="ci",
@@ -564,8 +354,7 @@ def main(argv=None):
         print(f"trim.py: error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in result.items():
-        print(f"{name} = {measure.format_value(value)}")
+    measure.print_figures(result)
     return 0
 
 
