@@ -6,7 +6,7 @@ CELLS := foudra_delay_line foudra_lo_buffer foudra_unit foudra_lo_gate
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists check test signoff whole mismatch clean
-all: netlists decoder layout
+all: netlists decoder layout model
 
 # Leaf cells
 
@@ -47,6 +47,19 @@ mismatch: all
 clean:
 	rm -rf build
 
+# Real-number model
+# The model and decoder benches compile it again in their own run folders; this
+# build only checks that it compiles.
+
+MODEL_SOURCES := model/foudra_model.sv model/foudra_model_table.sv
+
+.PHONY: model
+model: build/model/foudra_model.vvp
+
+build/model/foudra_model.vvp: $(MODEL_SOURCES)
+	@mkdir -p build/model
+	iverilog -g2012 -s foudra_model_table -o $@ $(MODEL_SOURCES)
+
 # Decoder
 
 PDK_ROOT ?= /opt/pdk
@@ -54,8 +67,12 @@ DECODER_DIR := build/decoder
 DECODER_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 DECODER_KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: decoder
+.PHONY: decoder decoder-flow
 decoder: $(DECODER_DIR)/foudra_decoder.spice
+
+# The stock OpenROAD flow on sky130hd, about a minute; sign-off runs it as a bench
+decoder-flow:
+	python3 scripts/decoder_flow.py
 
 $(DECODER_DIR)/sky130_fd_sc_hd__tt_025C_1v80.lib: $(DECODER_LIB)
 	mkdir -p $(DECODER_DIR)
@@ -157,3 +174,14 @@ $(LAYOUT_DIR)/foudra_main_array.gds: layout/foudra_main_array.tcl
 	@test -s $(LAYOUT_DIR)/magic/foudra_main_array.gds || (echo "magic wrote no GDS (see $(LAYOUT_DIR)/magic.log)"; exit 1)
 	mv $(LAYOUT_DIR)/magic/foudra_main_array.gds $@
 	@grep '^unit cell\|^array' $(LAYOUT_DIR)/magic.log
+
+# Datasheet plots and results table
+# From the output folder of a sign-off run; matplotlib comes from requirements-plots.txt.
+
+DATASHEET_RUN ?= build/signoff/foudra
+DATASHEET_LABEL ?= $(error give DATASHEET_LABEL, the run that made DATASHEET_RUN)
+
+.PHONY: datasheet
+datasheet:
+	python3 scripts/datasheet_plots.py $(DATASHEET_RUN) doc --label "$(DATASHEET_LABEL)"
+	python3 scripts/results_table.py $(DATASHEET_RUN) doc/datasheet_results.rst --label "$(DATASHEET_LABEL)"

@@ -96,7 +96,9 @@ the specification added cases 9 and 10; nothing was simulated for it.
      - serious
      - The table is built from the transistor 16-code sweep at the same corner and applied
        to the model.
-     - not built yet: stands in the list of open items (EVM testbench)
+     - evm testbench at every corner: it runs its own 16-code sweep of the whole circuit
+       and builds the table from it, and its tests (``tests/test_evm.py``) show that a
+       table whose phase is wrong in sign reads 12 dB worse than a matched one
 
 The readings found no fault in the NAND gating polarity, which drive is wide, the enable
 coding, the decoder mapping with the code 63 clamp, the transformer polarity, the
@@ -162,24 +164,27 @@ seeded OFDM calculation. The cases below came from that reading.
      - serious
      - The model carries the per-code phase of a block run of the array testbench, and a
        row of the project's own holds model against transistor phase to 2 degrees.
-     - not built yet: stands in the list of open items (model, EVM testbench)
+     - model testbench rows model_agreement and model_phase at every corner; evm row
    * - 16
      - With every bench in, about 24 whole-length runs at 13 minutes on 8 slots overrun the
        45-minute CI budget.
      - serious
-     - A run at ss_cold showed that a code window cannot be shortened (code 8 was still
-       1.6 degrees from its settled phase in its fifth cycle), so each window stays 8 LO
-       cycles and measures the last 3. The trim search runs whole as make trim, and CI
-       holds the recorded code against its two neighbours. The model-moving fault goes on
-       a short bench with the model.
+     - The whole testbench keeps its 8-cycle code windows. The model's comparison sweep
+       holds 8 codes. The EVM's sweep takes 6 LO cycles a code and measures cycles 5 and 6
+       after each change: in the whole testbench at ss_cold (CI run of 500da82) the phase of
+       code 8 lay 4.1 degrees from its settled value in the fourth cycle and 0.19 degree in
+       the fifth, and at tt the EVM sweep read every code within 0.053 dB and 0.18 degree
+       of the whole testbench. The trim search runs whole as make trim, and CI holds the
+       recorded code against its two neighbours. The model-moving fault is on the short
+       model_blocks testbench (about 20 s a corner).
      - CI wall time recorded in the README at each landing
    * - 17
      - The model comparison from code 8 up had no code 8 or 9 in the sweep, so a 0.4 dB
        model error at code 8 would pass.
      - low
-     - The sweep is 2, 8, 12, 16, 20, 24, 28, 31, 35, 39, 43, 47, 51, 55, 59, 62.
-     - whole testbench; the model row is not built yet and stands in the list of open
-       items
+     - The whole testbench's sweep is 2, 8, 12, 16, 20, 24, 28, 31, 35, 39, 43, 47, 51, 55,
+       59, 62, and the model's comparison sweep is 8, 16, 24, 31, 39, 47, 55, 62.
+     - model testbench row model_agreement at every corner
    * - 22
      - Two of the planned CI cuts give nothing (the drive keeps its device count without the
        fixed inverters, and the code window cannot shrink), and the EVM and model sweeps
@@ -190,10 +195,10 @@ seeded OFDM calculation. The cases below came from that reading.
        start-up file ngspice read and expanded the whole circuit in about 20 s (a trim
        search, ``rusage all``), so a run's time is its transient, most of it spent loading
        the kit's devices. The whole run is to be cut at that source, the count of kit
-       device instances. The model's sweep is to hold 8 codes and the EVM's windows are to
-       be shorter.
-     - CI wall time recorded in the README at each landing; the model and EVM sweeps are
-       not built yet and stand in the list of open items
+       device instances. The model's sweep holds 8 codes and the EVM's windows are 6 LO
+       cycles a code (case 16). Cutting the device count goes with the rebuilt switch
+       drive.
+     - CI wall time recorded in the README at each landing
    * - 23
      - A steady-state trim search repeats itself, but a bias that the full search and CI's
        check share passes trim_recorded unseen: 0.1 degree between the code-31 run and the

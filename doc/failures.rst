@@ -708,3 +708,24 @@ and +0.075 degree at codes 4 and 5, and the runs' last two windows differed by a
 0.00024 degree (row trim_settling, at most 0.02). The sweep of the trim bench and the whole
 testbench keep 20 ps steps, so their output phases carry the same shift. How much of it
 differs from code to code, and so enters the AM-PM rows, was not measured.
+
+Model characterisation read one unit 40 % large
+-----------------------------------------------
+
+The model takes each enable segment's share of an array side from an AC run at 900 MHz of
+the drawn array alone (extracted, tt): the switches held by static rails with the PMOS
+switches on, 1 V of AC on vdd, and the current into the shorted top plates with one
+segment enabled. The one-unit segment read 6.1e-4 S of susceptance against 4.4e-4 for a
+31st of every segment enabled, and the nine segments summed to 10 % more than all of them
+enabled at once. The cause is the AC on vdd itself: it also moves the gates of the idle
+units' NMOS switches, which the enable gates hold at vdd, and those couple into the bottom
+plates and the top plate. In operation vdd is quiet, so the coupling is an error of the
+measurement and not of the array. The characterisation now also runs with no segment
+enabled, and each segment's run loses that coupling in proportion to its idle units. The
+segment shares then lie within 0.12 % of their unit counts at every corner, and the model's
+static INL over codes 0 to 62 reads 0.25 to 0.61 LSB (model_blocks testbench, 2026-12-21).
+
+The first model also read nothing from its parameter file: Icarus compiles a ``case`` on a
+``string`` and compares nothing, so every network entry stayed at zero and the solve met a
+singular matrix. The reader now compares the keys with ``==``, and an unknown key stops the
+model.

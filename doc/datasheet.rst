@@ -1,0 +1,110 @@
+Foudra datasheet
+================
+
+Foudra is a 900 MHz voltage-mode Doherty switched-capacitor power amplifier for SKY130. A
+6-bit amplitude control word (ACW) sets the output amplitude in 62 steps. Codes 1 to 31
+enable the units of the main array and codes 32 to 62 those of the peaking array, whose
+voltage adds in series with the main array's in two transformers, so that the main array's
+load halves at full power and the efficiency peaks again at code 31 (6 dB back-off). The
+macro holds the LO gates, the delay lines, the LO buffers, the two drawn capacitor arrays
+and the decoder. The transformers and the output match lie outside it.
+
+Pins
+----
+
+============= ========= ===========================================================================
+Pin           Direction Function
+============= ========= ===========================================================================
+lo_in         input     LO, a 0 to vdd square wave at 900 MHz
+acw[5:0]      input     amplitude control word, 0 to 62; 63 is taken as 62
+bb_clk        input     baseband clock, f_LO / 8 (112.5 MHz); acw is registered on its rising edge
+rst_n         input     asynchronous reset, active low; clears every enable and stops the peaking LO path
+trim[2:0]     input     peaking delay line trim code, set once in production (Trim)
+main_p/main_m output    top plates of the main array, sides p and m
+peak_p/peak_m output    top plates of the peaking array, sides p and m
+vdd           supply    LO gates, delay lines, LO buffers and arrays
+vddd          supply    decoder and enable drivers
+vss           supply    ground
+============= ========= ===========================================================================
+
+Operating conditions
+--------------------
+
+======================== ==================================================================
+Quantity                 Range
+======================== ==================================================================
+vdd, vddd                1.62 to 1.98 V
+Junction temperature     -40 to 85 C
+LO                       900 MHz, 0 to vdd, 50 ps edges, from 50 ohm
+bb_clk                   f_LO / 8, 0 to vddd
+Load                     the output network below into 50 ohm
+======================== ==================================================================
+
+Results
+-------
+
+.. include:: datasheet_results.rst
+
+Trim
+----
+
+The skew between the main and the peaking LO path is trimmed once, at the typical corner,
+by the 3-bit delay line in the peaking path. The main path holds an identical delay line at
+code 4, so that both paths track over the corners. The trim code is the one whose phase
+step from code 31 to code 35 is smallest, because the peaking array starts at code 32 and a
+skew shows as a step there. You run the search with::
+
+    make trim
+
+It simulates the whole circuit with the drawn arrays at tt, once at code 31 and once at
+code 35 for each trim code, each in a static run of its own that settles to 0.02 degree,
+and writes the best code into ``params/trim.spice``. The code recorded now is 5. The code
+is then held at every corner. On silicon the same procedure applies with a measured phase
+step: step the ACW between 31 and 35 at each trim code and keep the code with the smallest
+phase change at the output.
+
+Integration
+-----------
+
+Supplies
+    vdd carries the LO paths and the arrays, about 108 mW at code 62 at tt, and must be
+    decoupled close to the arrays, which draw their charge at the LO edges. vddd carries
+    only the decoder and the enable drivers. Both use the same range.
+
+LO input
+    lo_in takes a 0 to vdd square wave. It loads the source with the two LO gates, each
+    drawing about 19 fF of charge a rising edge, and the testbenches feed it through 50 ohm
+    with 50 ps edges. A sine LO needs a squaring stage ahead of the macro.
+
+Output network
+    The output network is not drawn in the core. It is two transformers of coupling 0.75
+    with a Q of 10 a winding at 900 MHz: 26 nH primaries, each joining one side of the main
+    array in series with the opposite side of the peaking array (main_p to peak_m, peak_p
+    to main_m), and 3 nH secondaries in series with a 5.2 pF capacitor into 50 ohm. The
+    array capacitance of about 2.4 pF a side resonates the primaries, so the network must
+    keep these values. main_p and peak_p each need a DC path to ground of about 20 kohm.
+
+bb_clk and reset
+    The ACW is registered on the rising edge of bb_clk, and the new enables reach the
+    arrays within that period. Change acw away from the rising edge. The decoder's flow
+    gives acw and rst_n up to 4.4 ns of input delay and the enables 4.4 ns of output
+    delay. rst_n clears the enables at once and must be released between rising edges,
+    and the flow times its recovery and removal. The peaking LO path stops while no
+    peaking unit is enabled and restarts with whole pulses.
+
+Plots
+-----
+
+The plots and the results table are made by ``scripts/datasheet_plots.py`` and
+``scripts/results_table.py`` from the output folder of a sign-off run::
+
+    make datasheet DATASHEET_RUN=build/signoff/foudra DATASHEET_LABEL="CI run of <commit>"
+
+.. image:: output_codes.png
+   :width: 70%
+
+.. image:: efficiency_backoff.png
+   :width: 70%
+
+.. image:: evm_constellation.png
+   :width: 50%

@@ -119,11 +119,19 @@ the whole set-up:
 
 | Command | What it does |
 |---|---|
-| `make whole` | builds the netlists, the decoder and the main array layout, runs the nominal whole circuit at tt and prints its figures |
+| `make whole` | builds the netlists, the decoder, the model and the main array layout, runs the nominal whole circuit at tt and prints its figures |
 | `.ci/run` | installs the packages that the tests use, then runs `make check` as CI does |
 
 The test command is `make check`. It runs the measurement tests (`make test`) and then
 `signoff run` on each configuration in `signoff/` (`make signoff`).
+
+`make whole` prints nothing while the simulation runs. It took 13.0 minutes of wall time
+alone on this machine on 2026-12-21, with 2.94 GB at most (`/usr/bin/time`), and ngspice
+keeps the run's log in `build/signoff/foudra.sim.whole/spec/whole/tt/run.log`, which shows
+the operating point as the transient starts. signoff then prints the figures and the rows,
+and make exits with Error 1 because rows of the whole testbench still miss their limits
+(efficiency_backoff and ampm at tt, each in `signoff/pending`). That exit is the run's
+verdict, not a failure of the run.
 
 Other targets:
 
@@ -134,6 +142,9 @@ Other targets:
 | `make crossed` | the short testbenches at the crossed corners, and the table in `doc/crossed_corners.rst` |
 | `make wiring` | the wiring study: the array testbench at the four corners on schematic arrays whose units carry the inner wiring of the single-row unit drawn before, or that of a compact floorplan (`studies/wiring.toml`) |
 | `make layout` | draws the array in Magic (`build/layout/foudra_main_array.gds`), which serves as the main and the peaking array |
+| `make model` | compiles the real-number model in Icarus (the model testbenches compile it again in their run folders) |
+| `make decoder-flow` | the decoder through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners (about a minute) |
+| `make datasheet DATASHEET_LABEL=...` | the datasheet's plots and results table from a sign-off run's output folder (`DATASHEET_RUN`, by default `build/signoff/foudra`); needs `pip install -r requirements-plots.txt` |
 
 ## Sign-off
 
@@ -173,6 +184,12 @@ The corners are:
 | main_array | `benches/main_array.sp` | switch resistance of the drawn array alone (its own configuration) |
 | whole | `benches/whole.sp` | the whole circuit through 16 codes: power, efficiency, INL, AM-PM |
 | trim | `scripts/trim.py` | the phase step from code 31 to code 35 at the recorded trim code and its neighbours, each code in a static run of its own, and the untrimmed AM-PM |
+| model_blocks | `scripts/model.py blocks` | AC characterisation at 900 MHz of the drawn array (switch admittance with the PMOS and with the NMOS switches on, each enable segment's share, top-plate stray) and of the output network (impedance matrix of the four top plates), then the model without switching factors: its static INL over codes 0 to 62 |
+| model | `scripts/model.py compare` | the same characterisation, static runs of the array testbench at codes 2, 10, 20, 31, 35, 43, 52 and 62 for the switching factors, the model in Icarus at every code, and a whole-circuit sweep of codes 8, 16, 24, 31, 39, 47, 55 and 62: the largest amplitude and phase difference between model and transistors |
+| evm | `scripts/model.py evm`, `scripts/evm.py` | the model as above, a 16-code whole-circuit sweep with 6 LO cycles a code, the lookup table from that sweep, and a 64-QAM OFDM through the table and the model |
+| decoder_bench | `scripts/decoder_sim.py bench`, `verif/foudra_decoder_bench.sv` | the decoder in Icarus against the model's mapping of each code to main and peaking units: every code in order, in reverse and shuffled, and a reset in the middle |
+| decoder_reset, decoder_reset_gates | `scripts/decoder_sim.py reset`, `verif/foudra_decoder_reset.sv` | unknown outputs after reset, with the clock stopped and running, on the RTL and on the synthesised netlist |
+| decoder_flow | `scripts/decoder_flow.py`, `flow/decoder/` | the stock OpenROAD flow on sky130hd: router violations, and setup and hold slack at the slow and fast corners with a 5% derate |
 
 The whole testbench feeds the LO (0 to vdd, 50 ps edges) through 50 ohm, runs bb_clk at
 f_LO/8 and steps the ACW through 2, 8, 12, 16, 20, 24, 28, 31, 35, 39, 43, 47, 51, 55, 59
@@ -251,7 +268,12 @@ the same runs and the sweep of this full search, so trim_recorded was met.
 | `synth/`, `scripts/yosys_to_spice.py` | decoder synthesis to sky130_fd_sc_hd and its SPICE netlist |
 | `studies/wiring.toml`, `scripts/add_wiring.py` | the wiring study's configuration and the script that gives the unit's inner nets their wiring |
 | `params/trim.spice` | the trim code that the testbenches hold, written by `make trim` |
-| `scripts/measure.py`, `scripts/trim.py` | the measurements of the whole, array and trim testbenches |
+| `scripts/measure.py`, `scripts/trim.py`, `scripts/core_deck.py` | the measurements of the whole, array and trim testbenches, and the whole-circuit decks of the command testbenches |
+| `model/` | the real-number SystemVerilog model (`foudra_model.sv`, with the package that maps a code to units) and its code table |
+| `scripts/model.py`, `scripts/evm.py` | the model's characterisation, comparison and EVM testbenches |
+| `verif/`, `scripts/decoder_sim.py` | the decoder's self-checking testbench and reset test in Icarus |
+| `flow/decoder/`, `scripts/decoder_flow.py` | the decoder's OpenROAD flow |
+| `scripts/datasheet_plots.py`, `scripts/results_table.py` | the datasheet's plots and results table |
 | `crossed/`, `scripts/crossed_table.py` | the crossed corners, outside CI |
 | `tests/` | tests of the measurements, and the planted faults |
-| `doc/` | Design review, Design failures, Crossed corners, Main array layout |
+| `doc/` | Datasheet, Design review, Design failures, Crossed corners, Main array layout |
