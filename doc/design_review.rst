@@ -169,14 +169,15 @@ seeded OFDM calculation. The cases below came from that reading.
      - With every bench in, about 24 whole-length runs at 13 minutes on 8 slots overrun the
        45-minute CI budget.
      - serious
-     - The whole testbench keeps its 8-cycle code windows. The model's comparison sweep
-       holds 8 codes. The EVM's sweep takes 6 LO cycles a code and measures cycles 5 and 6
-       after each change: in the whole testbench at ss_cold (CI run of 500da82) the phase of
-       code 8 lay 4.1 degrees from its settled value in the fourth cycle and 0.19 degree in
-       the fifth, and at tt the EVM sweep read every code within 0.053 dB and 0.18 degree
-       of the whole testbench. The trim search runs whole as make trim, and CI holds the
-       recorded code against its two neighbours. The model-moving fault is on the short
-       model_blocks testbench (about 20 s a corner).
+     - The whole testbench keeps its 8-cycle code windows, and the model's comparison
+       sweep holds 8 codes. The EVM's sweep takes 7 LO cycles a code, drops 5 as the
+       whole testbench does and measures 2. At ss_cold it read code 8 within 0.003 dB and
+       0.27 degree of the whole testbench, and every code within 0.009 dB and 0.32 degree
+       (evm testbench alone against the CI run of 1879520). With 6 cycles a code and 4
+       dropped it had read code 8 0.09 dB and 0.71 degree away (Design failures, "EVM
+       sweep window too short at ss_cold"). The trim search runs whole as make trim, and
+       CI holds the recorded code against its two neighbours. The model-moving fault is
+       on the short model_blocks testbench (about 20 s a corner).
      - CI wall time recorded in the README at each landing
    * - 17
      - The model comparison from code 8 up had no code 8 or 9 in the sweep, so a 0.4 dB
@@ -195,7 +196,7 @@ seeded OFDM calculation. The cases below came from that reading.
        start-up file ngspice read and expanded the whole circuit in about 20 s (a trim
        search, ``rusage all``), so a run's time is its transient, most of it spent loading
        the kit's devices. The whole run is to be cut at that source, the count of kit
-       device instances. The model's sweep holds 8 codes and the EVM's windows are 6 LO
+       device instances. The model's sweep holds 8 codes and the EVM's windows are 7 LO
        cycles a code (case 16). Cutting the device count goes with the rebuilt switch
        drive.
      - CI wall time recorded in the README at each landing

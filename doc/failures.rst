@@ -729,3 +729,18 @@ The first model also read nothing from its parameter file: Icarus compiles a ``c
 ``string`` and compares nothing, so every network entry stayed at zero and the solve met a
 singular matrix. The reader now compares the keys with ``==``, and an unknown key stops the
 model.
+
+EVM sweep window too short at ss_cold
+-------------------------------------
+
+The EVM testbench first swept its 16 codes with 6 LO cycles a code, dropping 4 and
+measuring 2, because in the whole testbench at ss_cold the phase of code 8 lay 0.19 degree
+from settled in the fifth cycle after its code change. In the CI run of 1879520 its table
+at ss_cold read code 8 0.093 dB and 0.71 degree away from the whole testbench of the same
+run, and code 2 0.11 dB and 0.46 degree, more than the table's need of about 0.05 dB and
+0.5 degree. Its window was both earlier and in shorter codes than the whole testbench's,
+and which of the two made the difference was not measured. The sweep now takes 7 cycles a
+code, drops 5 as
+the whole testbench does and measures 2. At ss_cold it then read code 8 within 0.003 dB and
+0.27 degree of the whole testbench and every code within 0.009 dB and 0.32 degree (evm
+testbench alone, 2026-12-21), and the EVM read -38.29 dB against -38.38 before.

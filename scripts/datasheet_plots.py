@@ -90,8 +90,9 @@ def plot_constellation(run, label, path, corner="tt"):
     error = evm.evm_db(received, sent)
     scale = math.sqrt(np.mean(np.abs(sent) ** 2))
     figure, axes = plt.subplots(figsize=(4.5, 4.5))
-    axes.plot(received.real / scale, received.imag / scale, ".", ms=1, color="tab:blue")
-    axes.plot(sent.real / scale, sent.imag / scale, "+", ms=5, color="black")
+    axes.plot(received.real / scale, received.imag / scale, ".", ms=1.5, color="tab:blue", label="received")
+    ideal = np.unique(np.round(sent / scale, 9))
+    axes.plot(ideal.real, ideal.imag, "+", ms=4, mew=0.8, color="tab:red", label="ideal")
     axes.set_aspect("equal")
     axes.set_title(f"64-QAM through the model, table from the transistors, {corner}\n"
                    f"EVM {error:.1f} dB", fontsize=9)

@@ -36,11 +36,12 @@ BLOCK_CYCLES = 8
 BLOCK_SETTLE_CYCLES = 5
 MAX_STEP = 20e-12
 
-# The EVM sweep takes 6 LO cycles a code: at ss_cold the phase of the fifth
-# cycle after a code change lay 0.19 deg from settled at code 8 and 0.63 at
-# code 2 in the whole testbench, inside the table's need of about 0.5 deg
-EVM_CYCLES = 6
-EVM_SETTLE_CYCLES = 4
+# The EVM sweep takes 7 LO cycles a code and drops 5, as the whole testbench
+# does, but measures 2. With 6 cycles and 4 dropped it read code 8 at ss_cold
+# 0.71 deg and 0.09 dB away from the whole testbench, more than the table's
+# need of about 0.5 deg and 0.05 dB.
+EVM_CYCLES = 7
+EVM_SETTLE_CYCLES = 5
 EVM_MEASURE_CYCLES = 2
 
 NETWORK_FILE = os.path.join("spice", "foudra_output_network.spice")

@@ -186,7 +186,7 @@ The corners are:
 | trim | `scripts/trim.py` | the phase step from code 31 to code 35 at the recorded trim code and its neighbours, each code in a static run of its own, and the untrimmed AM-PM |
 | model_blocks | `scripts/model.py blocks` | AC characterisation at 900 MHz of the drawn array (switch admittance with the PMOS and with the NMOS switches on, each enable segment's share, top-plate stray) and of the output network (impedance matrix of the four top plates), then the model without switching factors: its static INL over codes 0 to 62 |
 | model | `scripts/model.py compare` | the same characterisation, static runs of the array testbench at codes 2, 10, 20, 31, 35, 43, 52 and 62 for the switching factors, the model in Icarus at every code, and a whole-circuit sweep of codes 8, 16, 24, 31, 39, 47, 55 and 62: the largest amplitude and phase difference between model and transistors |
-| evm | `scripts/model.py evm`, `scripts/evm.py` | the model as above, a 16-code whole-circuit sweep with 6 LO cycles a code, the lookup table from that sweep, and a 64-QAM OFDM through the table and the model |
+| evm | `scripts/model.py evm`, `scripts/evm.py` | the model as above, a 16-code whole-circuit sweep with 7 LO cycles a code (5 dropped, 2 measured), the lookup table from that sweep, and a 64-QAM OFDM through the table and the model |
 | decoder_bench | `scripts/decoder_sim.py bench`, `verif/foudra_decoder_bench.sv` | the decoder in Icarus against the model's mapping of each code to main and peaking units: every code in order, in reverse and shuffled, and a reset in the middle |
 | decoder_reset, decoder_reset_gates | `scripts/decoder_sim.py reset`, `verif/foudra_decoder_reset.sv` | unknown outputs after reset, with the clock stopped and running, on the RTL and on the synthesised netlist |
 | decoder_flow | `scripts/decoder_flow.py`, `flow/decoder/` | the stock OpenROAD flow on sky130hd: router violations, and setup and hold slack at the slow and fast corners with a 5% derate |
@@ -194,10 +194,10 @@ The corners are:
 The whole testbench feeds the LO (0 to vdd, 50 ps edges) through 50 ohm, runs bb_clk at
 f_LO/8 and steps the ACW through 2, 8, 12, 16, 20, 24, 28, 31, 35, 39, 43, 47, 51, 55, 59
 and 62 after two periods of reset. Each code lasts 8 LO cycles: the first 5 are dropped and
-the last 3 are measured (`scripts/measure.py`). A run at ss_cold showed why the window is
-not shorter: at code 8 the output phase in the fifth cycle of its window was still 1.6
-degrees from its settled value (0.05 LSB in amplitude), against the 0.1 degree and 0.1 LSB
-that a shorter window would have to show. The decoder runs as kit standard cells at
+the last 3 are measured (`scripts/measure.py`). In the CI run of 500da82 at ss_cold the
+output phase of code 8 lay 4.1 degrees from its settled value in the fourth cycle after its
+code change and 0.19 degree in the fifth, and an EVM sweep with 6-cycle codes read it 0.71
+degree away (Design failures, "EVM sweep window too short at ss_cold"). The decoder runs as kit standard cells at
 transistor level on its own supply, with kit buffers driving the enable buses, so the
 efficiency counts the LO gates, LO buffers, delay lines and arrays only. The testbench
 takes time steps of at most 20 ps. At that step a static run at code 31 read an output
