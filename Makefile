@@ -184,4 +184,4 @@ DATASHEET_LABEL ?= $(error give DATASHEET_LABEL, the run that made DATASHEET_RUN
 .PHONY: datasheet
 datasheet:
 	python3 scripts/datasheet_plots.py $(DATASHEET_RUN) doc --label "$(DATASHEET_LABEL)"
-	python3 scripts/results_table.py $(DATASHEET_RUN) doc/datasheet_results.rst --label "$(DATASHEET_LABEL)"
+	python3 scripts/results_table.py $(DATASHEET_RUN) doc/datasheet_results.rst --label "the $(DATASHEET_LABEL)"

@@ -34,7 +34,7 @@ Operating conditions
 Quantity                 Range
 ======================== ==================================================================
 vdd, vddd                1.62 to 1.98 V
-Junction temperature     -40 to 85 C
+Temperature              -40 to 85 C
 LO                       900 MHz, 0 to vdd, 50 ps edges, from 50 ohm
 bb_clk                   f_LO / 8, 0 to vddd
 Load                     the output network below into 50 ohm
@@ -43,7 +43,47 @@ Load                     the output network below into 50 ohm
 Results
 -------
 
+The table gives every row of the sign-off configuration at the four corners (tt: 1.8 V,
+27 C; ss_cold: ss, 1.62 V, -40 C; ss_hot: ss, 1.62 V, 85 C; ff_cold: ff, 1.98 V, -40 C,
+with the passives at the matching extreme). The column From says whether a figure comes
+from the model, a schematic, or transistors with the drawn arrays extracted
+(capacitance only). A whole-circuit figure holds every analog block as transistors from its
+schematic and the decoder as kit standard cells beside the extracted arrays. The trim code
+is 5 at every corner. A row marked missed stands in ``signoff/pending`` with its best
+figure and its reason. The output power, both efficiency rows, AM-PM, the array AM-PM rows,
+the non-overlap rows and the LO buffer's antiphase skew miss with the present switch drive,
+which is to be rebuilt to the budget of the architecture's Switch drive section. The enable
+delay change measures the AM-PM compensation on the drive rails, which moves to a block of
+its own with that drive, and the INL under mismatch misses by 0.0035 LSB in one of six
+samples.
+
 .. include:: datasheet_results.rst
+
+Model
+-----
+
+The real-number model (``model/foudra_model.sv``) returns the output amplitude and phase at
+each ACW code. Each array side is a voltage source of 2 vdd / pi times the enabled share of
+its switched admittance, behind that admittance and the top plate's stray admittance. The
+switched admittance averages the side's PMOS and NMOS halves of the period, and the idle
+units hold their bottom plates low. The output network is its impedance matrix at 900 MHz
+seen from the four top plates with the 50 ohm load in place. A complex factor per array
+code, taken from static runs of the array testbench at codes 2, 10, 20, 31, 35, 43, 52 and
+62 and interpolated between them, carries what the linear part leaves out: the AM-PM of the
+switching transient and the compression of the slow corners. Every parameter comes from
+block runs at the same corner (``scripts/model.py``), and none from the whole-circuit sweep
+that the model is compared with. The model bench runs its own whole-circuit sweep of codes
+8, 16, 24, 31, 39, 47, 55 and 62 and reports the largest amplitude and phase difference from
+code 8 up (rows model_agreement and model_phase in the results above). In the CI run of
+76c40d0 the model followed the transistors within 0.029 to 0.135 dB and 0.51 to 0.79
+degree over the four corners, the largest phase difference at ff_cold.
+
+The EVM bench builds the memoryless AM-AM and AM-PM lookup table from its own 16-code
+whole-circuit sweep, predistorts a seeded 5 MHz 64-QAM OFDM (300 subcarriers of 15 kHz, 40
+symbols, clipped to 8 dB PAPR), quantises it to the ACW, applies the model with an ideal
+phase path and no device noise, and measures the EVM on the data subcarriers after one
+complex gain fit (``scripts/evm.py``). The same chain with the table's own interpolation in
+place of the model reads -38.7 to -38.8 dB, the floor set by clipping and quantisation.
 
 Trim
 ----
@@ -73,16 +113,16 @@ Supplies
 
 LO input
     lo_in takes a 0 to vdd square wave. It loads the source with the two LO gates, each
-    drawing about 19 fF of charge a rising edge, and the testbenches feed it through 50 ohm
-    with 50 ps edges. A sine LO needs a squaring stage ahead of the macro.
+    about 19 fF (the charge of a rising edge over vdd), and the testbenches feed it through
+    50 ohm with 50 ps edges. A sine LO needs a squaring stage ahead of the macro.
 
 Output network
     The output network is not drawn in the core. It is two transformers of coupling 0.75
     with a Q of 10 a winding at 900 MHz: 26 nH primaries, each joining one side of the main
     array in series with the opposite side of the peaking array (main_p to peak_m, peak_p
     to main_m), and 3 nH secondaries in series with a 5.2 pF capacitor into 50 ohm. The
-    array capacitance of about 2.4 pF a side resonates the primaries, so the network must
-    keep these values. main_p and peak_p each need a DC path to ground of about 20 kohm.
+    array capacitance of 2.1 to 2.8 pF a side over the corners (2.4 pF at tt, model_blocks
+    testbench) resonates the primaries, so the network must keep these values. main_p and peak_p each need a DC path to ground of about 20 kohm.
 
 bb_clk and reset
     The ACW is registered on the rising edge of bb_clk, and the new enables reach the

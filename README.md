@@ -29,18 +29,22 @@ the earlier plate edges of the higher codes, which are the main source of AM-PM.
 ## Results
 
 Every figure below comes from one `signoff run` of `signoff/foudra.toml` (`.ci/run` on a
-clean clone of commit 500da82 of this design with an empty HOME, 2026-12-21, 35 minutes;
-the commits after it change only `signoff/pending` and the documents). It ended in SIGNOFF
-OPEN: every row that failed stands in `signoff/pending`. The transistor rows of the
+clean clone of commit 76c40d0 of this design with an empty HOME, 2026-12-22, 62 minutes;
+the commits after it change only the documents and the wording of the run in `make
+datasheet`, and add the datasheet's plots and results table, which that target made from
+the run's output). It ended in SIGNOFF OPEN:
+every row that failed stands in `signoff/pending`. The transistor rows of the
 specification come from the whole circuit with the drawn array, extracted (capacitance
 only), as both the main and the peaking array, every other block as transistors from its
-schematic, and the decoder as kit standard cells. The block rows come from each block's
-schematic, except the unit and array rows, which hold the extracted array. The drawn
-array's own configuration (`signoff/foudra_main_array.toml`) passed in the same run: no DRC
-error in either deck, LVS matched, and a switch resistance of 9.46 ohm at ss_cold against
-10 (extracted layout). The circuit is the one of the CI runs before, at the same trim code
-5, and every figure of the whole, array and block benches came out the same to the digits
-shown.
+schematic, and the decoder as kit standard cells. The model rows come from the real-number
+model against the whole circuit, and the decoder rows from the RTL in Icarus and the
+decoder's routed layout. The block rows come from each block's schematic, except the unit
+and array rows, which hold the extracted array. The drawn array's own configuration
+(`signoff/foudra_main_array.toml`) passed in the same run: no DRC error in either deck, LVS
+matched, and a switch resistance of 9.46 ohm at ss_cold against 10 (extracted layout). The
+circuit is the one of the CI runs of 500da82 and 1879520, at the same trim code 5, and
+every figure of the whole, array and block benches came out the same to the digits shown.
+The Datasheet gives every row at every corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -55,7 +59,12 @@ shown.
 | ampm_untrimmed: AM-PM at trim code 4 | printed | 20.4 | | | | printed |
 | function_typical: rising steps at tt | at least 15 | 15 | | | | met |
 | function: rising steps | at least 15 | 15 | 15 | 15 | 15 | met |
-| model_agreement, evm, decoder rows | | | | | | not built |
+| model_agreement: model against transistor amplitude, codes 8 and up | at most 0.3 dB | 0.037 | 0.135 | 0.094 | 0.029 | met |
+| evm: 64-QAM OFDM at 8 dB PAPR through the model | at most -30 dB | -38.75 | -38.29 | -38.59 | -38.66 | met |
+| decoder_bench: failed checks of the decoder testbench | 0 | 0 | | | | met |
+| decoder_reset: unknown outputs after reset | 0 | 0 | | | | met |
+| decoder_route: router violations | 0 | 0 | | | | met |
+| decoder_setup_slack, decoder_hold_slack: slow and fast corners, 5% derate | at least 0 ns | 0.957, 0.324 | | | | met |
 
 The project's own rows from the same run:
 
@@ -85,17 +94,26 @@ The project's own rows from the same run:
 | array_ampm | at most 8 deg | 19.0 | 35.9 | 30.5 | 12.1 | missed, open |
 | trim_recorded | 0 at tt | 0 (steps -0.088, +0.075, +0.224 deg at codes 4, 5, 6) | | | | met |
 | trim_settling | at most 0.02 deg at tt | 0.00011 | | | | met |
+| model_phase: model against transistor phase, codes 8 and up | at most 2 deg | 0.76 | 0.59 | 0.51 | 0.79 | met |
+| model_static_inl: model INL from the characterised ratios, no switching factors | at most 1 LSB | 0.34 | 0.61 | 0.25 | 0.41 | met |
+| decoder_reset_gates: unknown outputs of the synthesised decoder after reset | 0 | 0 | | | | met |
 
 The non-overlap rows come from the unit testbench on unit 30 of the drawn array
 (extracted). In the CI run before this one, on the schematic unit, nonoverlap_min and
 nonoverlap_min_hot were met; the drawn unit's side m falling edge is the short one (Design
 failures, "Non-overlap of the drawn unit").
 
-The planted faults: the LO buffer's split outputs swapped fails rail_dead_time, and the
-drawn array's bottom-plate via left out fails LVS in its own configuration.
+The planted faults, each caught in the same run: the LO buffer's split outputs swapped
+fails rail_dead_time (-87 to -42 ps); the array's grid giving two slots of segment en[5]
+to en[4] fails model_static_inl (2.16 to 2.43 LSB); the decoder's code-63 clamp dropped
+fails decoder_bench (3 failures); and the drawn array's bottom-plate via left out fails
+LVS in its own configuration.
 
 The whole circuit does its job at every corner (15 rising steps), meets the supply power,
-and meets full-power efficiency at tt and ff_cold. INL under mismatch misses by 0.0035 LSB
+and meets full-power efficiency at tt and ff_cold. The model follows the transistors within
+0.14 dB and 0.79 degree from code 8 up at every corner, the EVM through it lies within
+0.4 dB of its floor of -38.7 to -38.8 dB, which clipping and quantisation set, and the
+decoder meets its testbench, reset test and flow. INL under mismatch misses by 0.0035 LSB
 in one of the six samples. It misses the power at the slow corners, the full-power
 efficiency at the slow corners, the efficiency at code 31 at every corner, AM-PM, and the
 non-overlap of the drawn unit. Fifteen recorded attempts (Design failures) traded the power,
@@ -197,9 +215,10 @@ and 62 after two periods of reset. Each code lasts 8 LO cycles: the first 5 are 
 the last 3 are measured (`scripts/measure.py`). In the CI run of 500da82 at ss_cold the
 output phase of code 8 lay 4.1 degrees from its settled value in the fourth cycle after its
 code change and 0.19 degree in the fifth, and an EVM sweep with 6-cycle codes read it 0.71
-degree away (Design failures, "EVM sweep window too short at ss_cold"). The decoder runs as kit standard cells at
-transistor level on its own supply, with kit buffers driving the enable buses, so the
-efficiency counts the LO gates, LO buffers, delay lines and arrays only. The testbench
+degree away (Design failures, "EVM sweep window too short at ss_cold"). The decoder runs
+as kit standard cells at transistor level on its own supply, with kit buffers driving the
+enable buses, so the efficiency counts the LO gates, LO buffers, delay lines and arrays
+only. The testbench
 takes time steps of at most 20 ps. At that step a static run at code 31 read an output
 phase 1.8 degrees away from the same run at 5 ps (Design failures, "Trim search cannot
 separate codes 4 and 5"). How much of that differs from code to code, and so enters the
@@ -209,17 +228,30 @@ With both arrays extracted a whole-circuit run holds 2.94 GB (peak resident size
 `/usr/bin/time`). Under signoff's start-up file ngspice reads and expands the circuit in
 about 20 s (`rusage all` in a trim search: 1.3 s loading, 14.8 s expanding, 4.0 s parsing),
 so a run's time is its transient, of which that search spent three quarters loading the
-kit's devices. `make signoff` runs six simulations at once. In the CI run above `.ci/run`
-took 34.7 minutes of wall time and 210 minutes of CPU on 8 cores (`/usr/bin/time`), with at
-most 20.6 GB in use on the machine (`free`, read every 15 s). From the times of each run's
-files, the whole testbench took 13 to 19 minutes a run with six at once and about 15
-minutes in its second wave, the trim bench 19 minutes (its static runs, with the sweep
-beside them in a session of its own), the array testbench 3 to 4 minutes a corner, every
-other bench under 2 minutes, and the planted fault 44 s. A CI run of d9a3be3 just before,
-with the same benches, took 38.4 minutes and 231 of CPU, and the CI run of the design
-before the trim bench was rebuilt, with the trim search in one long transient after the
-first wave, took 79 minutes. The first cut, on schematic arrays with 50 fF rail estimates,
-took 12 minutes and 1.9 GB a whole run alone.
+kit's devices. `make signoff` runs six testbenches at once, and each command testbench
+runs one ngspice session at a time. In the CI run above `.ci/run` took 62.4 minutes of wall
+time and 325 minutes of CPU on 8 cores (`/usr/bin/time`), with at most 20.7 GB in use on
+the machine (`free`, read every 15 s from its tenth minute on). From the times of each
+run's files:
+
+| Testbench | Runs | Each, in CI |
+|---|---|---|
+| whole | 4 corners and 6 mismatch samples | 12.6 to 18.8 minutes, six at once |
+| model | 4 corners | 10.8 to 17.6 minutes (block runs, then the 8-code sweep) |
+| evm | 4 corners | 14.9 to 23.4 minutes (block runs, then the 16-code sweep of 7-cycle codes) |
+| trim | tt | 17.4 minutes (static runs beside the sweep, two sessions) |
+| array | 4 corners | 2.8 to 4.1 minutes |
+| decoder_flow | once | 0.9 minute |
+| every other testbench | | under 1.5 minutes a run |
+| the three faults of `signoff/foudra.toml` | | 58 s in all |
+
+The evm testbench at ff_cold ran last, from the 38th to the 61st minute, beside the short
+testbenches. The CI run of 1879520 just before, with 6-cycle EVM codes, took 60.0 minutes
+and 315 of CPU, and that of 500da82, before the model, EVM and decoder testbenches, took
+34.7 minutes and 210 of CPU. The CI budget of the architecture (45 minutes) is not met:
+the model and EVM testbenches add eight runs of about a whole run's length, and the cut in
+device count that would pay for them goes with the rebuilt switch drive. The first cut, on
+schematic arrays with 50 fF rail estimates, took 12 minutes and 1.9 GB a whole run alone.
 
 ## Trim
 
@@ -253,9 +285,12 @@ degree, so code 5 is best by 0.013 degree over code 4. The runs' last two window
 by at most 0.00024 degree. A code's step moved by under 0.01 degree when the time steps
 went from 10 to 5 ps, and by 0.06 to 0.11 degree from 20 to 10 ps, where the search chose
 code 4 (Design failures, "Trim search cannot separate codes 4 and 5"). In the CI run above
-the search at codes 4, 5 and 6 took 19 minutes beside the whole testbench's second wave,
+the search at codes 4, 5 and 6 took 17.4 minutes beside the whole testbench's second wave,
 read steps of -0.088, +0.075 and +0.224 degree, and wrote the same data, bit for bit, as
-the same runs and the sweep of this full search, so trim_recorded was met.
+the same runs and the sweep of this full search (`cmp`), so trim_recorded was met. The
+trim bench's deck pieces have since moved into `scripts/core_deck.py`, which the model and
+EVM testbenches share, and a trim deck written after the move matched one written before
+it, byte for byte.
 
 ## Sources
 
