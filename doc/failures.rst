@@ -743,4 +743,6 @@ and which of the two made the difference was not measured. The sweep now takes 7
 code, drops 5 as
 the whole testbench does and measures 2. At ss_cold it then read code 8 within 0.003 dB and
 0.27 degree of the whole testbench and every code within 0.009 dB and 0.32 degree (evm
-testbench alone, 2026-12-21), and the EVM read -38.29 dB against -38.38 before.
+testbench alone, 2026-12-21), and the EVM read -38.29 dB against -38.38 before. In the CI
+run of 76c40d0 every code of the EVM table lay within 0.009 dB and 0.11, 0.32, 0.11 and
+0.17 degree of the whole testbench of the same run at tt, ss_cold, ss_hot and ff_cold.

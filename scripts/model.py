@@ -93,6 +93,8 @@ def write_characterisation_deck(path, root, header, netlist):
                   f"idrive{index} 0 n{index}_{PORTS[index]} dc 0 ac 1"]
 
     # Array with static rails and enables
+    # The sources are instruments of an AC measurement: the rails and enables sit at the
+    # levels that the LO buffer and the enable drivers hold between edges.
     enables = " ".join(f"en{segment}" for segment in reversed(range(len(SEGMENT_UNITS))))
     lines += ["",
               f"xarray p_pdrv p_ndrv m_pdrv m_ndrv {enables} top_p top_m avdd 0 foudra_main_array",
