@@ -107,14 +107,16 @@ Integration
 -----------
 
 Supplies
-    vdd carries the LO paths and the arrays, about 108 mW at code 62 at tt, and must be
+    vdd carries the LO paths and the arrays, 108.2 mW at code 62 at tt (whole testbench,
+    CI run of 76c40d0), and must be
     decoupled close to the arrays, which draw their charge at the LO edges. vddd carries
     only the decoder and the enable drivers. Both use the same range.
 
 LO input
     lo_in takes a 0 to vdd square wave. It loads the source with the two LO gates, each
-    about 19 fF (the charge of a rising edge over vdd), and the testbenches feed it through
-    50 ohm with 50 ps edges. A sine LO needs a squaring stage ahead of the macro.
+    17.0 to 18.9 fF over the corners (the charge of a rising edge over vdd, lo_gate
+    testbench, CI run of 76c40d0), and the testbenches feed it through 50 ohm with 50 ps
+    edges. A sine LO needs a squaring stage ahead of the macro.
 
 Output network
     The output network is not drawn in the core. It is two transformers of coupling 0.75
@@ -122,7 +124,7 @@ Output network
     array in series with the opposite side of the peaking array (main_p to peak_m, peak_p
     to main_m), and 3 nH secondaries in series with a 5.2 pF capacitor into 50 ohm. The
     array capacitance of 2.1 to 2.8 pF a side over the corners (2.4 pF at tt, model_blocks
-    testbench) resonates the primaries, so the network must keep these values. main_p and peak_p each need a DC path to ground of about 20 kohm.
+    testbench on the extracted array, CI run of 76c40d0) resonates the primaries, so the network must keep these values. main_p and peak_p each need a DC path to ground of about 20 kohm.
 
 bb_clk and reset
     The ACW is registered on the rising edge of bb_clk, and the new enables reach the

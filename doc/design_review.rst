@@ -97,8 +97,9 @@ the specification added cases 9 and 10; nothing was simulated for it.
      - The table is built from the transistor 16-code sweep at the same corner and applied
        to the model.
      - evm testbench at every corner: it runs its own 16-code sweep of the whole circuit
-       and builds the table from it, and its tests (``tests/test_evm.py``) show that a
-       table whose phase is wrong in sign reads 12 dB worse than a matched one
+       and builds the table from it. In its tests (``tests/test_evm.py``) a table whose
+       AM-PM is wrong in sign read -26.7 dB against -38.8 dB matched, and a test fails if
+       the two lie within 5 dB
 
 The readings found no fault in the NAND gating polarity, which drive is wide, the enable
 coding, the decoder mapping with the code 63 clamp, the transformer polarity, the

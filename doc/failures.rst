@@ -723,7 +723,8 @@ plates and the top plate. In operation vdd is quiet, so the coupling is an error
 measurement and not of the array. The characterisation now also runs with no segment
 enabled, and each segment's run loses that coupling in proportion to its idle units. The
 segment shares then lie within 0.12 % of their unit counts at every corner, and the model's
-static INL over codes 0 to 62 reads 0.25 to 0.61 LSB (model_blocks testbench, 2026-12-21).
+static INL over codes 0 to 62 reads 0.25 to 0.61 LSB (model_blocks testbench at the four
+corners, signoff sim, 2026-12-21, and the same in the CI run of 76c40d0).
 
 The first model also read nothing from its parameter file: Icarus compiles a ``case`` on a
 ``string`` and compares nothing, so every network entry stayed at zero and the solve met a

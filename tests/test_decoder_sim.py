@@ -15,6 +15,7 @@ _spec.loader.exec_module(decoder_sim)
 
 
 def run_case(tmp_path, *defines):
+    print(f"running the case with {', '.join(defines) or 'no defines'}")
     return decoder_sim.simulate([CASE], TOP, "failures", tmp_path, defines)
 
 

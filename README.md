@@ -131,9 +131,9 @@ attempt with its figures.
 
 ## Getting started
 
-You need the tools of this machine on PATH (ngspice, xschem, yosys, magic, netgen, klayout
-and the `signoff` sign-off command) and the SKY130 kit under `$PDK_ROOT`. Two commands do
-the whole set-up:
+You need the tools of this machine on PATH (ngspice, xschem, yosys, magic, netgen, klayout,
+Icarus Verilog, openroad and the `signoff` sign-off command), the OpenROAD flow scripts
+under `$FLOW_HOME` and the SKY130 kit under `$PDK_ROOT`. Two commands do the whole set-up:
 
 | Command | What it does |
 |---|---|
