@@ -30,9 +30,10 @@ the earlier plate edges of the higher codes, which are the main source of AM-PM.
 
 Every figure below comes from one `signoff run` of `signoff/foudra.toml` (`.ci/run` on a
 clean clone of commit 76c40d0 of this design with an empty HOME, 2026-12-22, 62 minutes;
-the commits after it change only the documents, one comment in `scripts/model.py` and the
-wording of the run in `make datasheet`, and add the datasheet's plots and results table,
-which that target made from the run's output). It ended in SIGNOFF OPEN:
+the commits after it change only the documents, one comment in `scripts/model.py`, a
+progress line in `tests/test_decoder_sim.py` and the wording of the run in `make
+datasheet`, and add the datasheet's plots and results table, which that target made from
+the run's output). It ended in SIGNOFF OPEN:
 every row that failed stands in `signoff/pending`. The transistor rows of the
 specification come from the whole circuit with the drawn array, extracted (capacitance
 only), as both the main and the peaking array, every other block as transistors from its
