@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export PDK_ROOT PDK
 
-CELLS := foudra_delay_line foudra_lo_buffer foudra_unit foudra_lo_gate
+CELLS := foudra_delay_line foudra_phase_comp foudra_lo_buffer foudra_unit foudra_lo_gate
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlists check test signoff whole mismatch clean
@@ -68,7 +68,7 @@ DECODER_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd_
 DECODER_KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .PHONY: decoder decoder-flow
-decoder: $(DECODER_DIR)/foudra_decoder.spice
+decoder: $(DECODER_DIR)/foudra_decoder.spice $(DECODER_DIR)/foudra_decoder_cosim.spice
 
 # The stock OpenROAD flow on sky130hd, about a minute; sign-off runs it as a bench
 decoder-flow:
@@ -83,6 +83,22 @@ $(DECODER_DIR)/foudra_decoder.json $(DECODER_DIR)/foudra_decoder.v &: rtl/foudra
 
 $(DECODER_DIR)/foudra_decoder.spice: $(DECODER_DIR)/foudra_decoder.json scripts/yosys_to_spice.py $(DECODER_KIT)
 	python3 scripts/yosys_to_spice.py $< $(DECODER_KIT) $@
+
+# The whole-circuit decks run the synthesised netlist in co-simulation, compiled by
+# Verilator from the kit's functional cell models, with the enable drivers still
+# transistors. vlnggen names the library after its first source and writes it into the
+# folder it runs in.
+DECODER_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+$(DECODER_DIR)/foudra_decoder_cosim.so: spice/foudra_decoder_cosim.v $(DECODER_DIR)/foudra_decoder.v
+	cd $(DECODER_DIR) && ngspice vlnggen -- -Wno-fatal -DFUNCTIONAL -DUNIT_DELAY= \
+	    $(CURDIR)/spice/foudra_decoder_cosim.v $(CURDIR)/$(DECODER_DIR)/foudra_decoder.v \
+	    $(DECODER_MODELS)/primitives.v $(DECODER_MODELS)/sky130_fd_sc_hd.v > vlnggen.log 2>&1 \
+	    || (tail -20 vlnggen.log; exit 1)
+	@test -s $@ || (echo "vlnggen wrote no $@ (see $(DECODER_DIR)/vlnggen.log)"; exit 1)
+
+$(DECODER_DIR)/foudra_decoder_cosim.spice: spice/foudra_decoder_cosim.spice.in $(DECODER_DIR)/foudra_decoder_cosim.so
+	sed 's#@LIBRARY@#$(abspath $(DECODER_DIR))/foudra_decoder_cosim.so#' $< > $@
 
 # Trim search
 # The full search runs code 35 at every trim code, so it runs here, in four
@@ -129,32 +145,6 @@ $(CROSSINGS:%=crossing-%): crossing-%: all
 	signoff sim $(CROSSED_CONFIG) $$($(CROSSED_LIST) bench) --corner $* --samples 0 -j $(CROSSED_JOBS) \
 	    --out $(CROSSED_OUT)/$* > $(CROSSED_OUT)/$*.log 2>&1; echo $$? > $(CROSSED_OUT)/$*.status
 	@cat $(CROSSED_OUT)/$*.log
-
-# Wiring study
-# Outside CI. The array testbench at the four corners on schematic arrays whose units
-# carry the inner wiring of each variant, as capacitance to vss on each inner net in fF:
-# drawn is the extraction of the single-row unit drawn before the column floorplan (unit 30,
-# side p), compact a floorplan with each driver next to the device that it drives, as
-# estimated before the column floorplan was drawn. signoff sim exits 1 on a missed row,
-# which the study expects, so the target goes on to the next variant.
-
-WIRING_VARIANTS := drawn compact
-WIRING_drawn := pa=14.9 na=14.1 pg=15.5 ng=12.2 bot=18.9 px=5.3 nx=5.5 cp=6.4 cn=6.0
-WIRING_compact := pa=4 na=4 pg=5 ng=4 bot=10 px=1.5 nx=1.5 cp=1.5 cn=1.5
-
-.PHONY: wiring $(WIRING_VARIANTS:%=wiring-%)
-wiring: $(WIRING_VARIANTS:%=wiring-%)
-
-build/wiring/foudra_main_array.spice: spice/foudra_array.spice
-	@mkdir -p build/wiring
-	sed 's/\bfoudra_array\b/foudra_main_array/' $< > $@
-
-$(WIRING_VARIANTS:%=wiring-%): wiring-%: netlists build/wiring/foudra_main_array.spice
-	@mkdir -p build/wiring/$*
-	cp $(NETLISTS) build/wiring/$*/
-	python3 scripts/add_wiring.py build/xschem/foudra_unit.spice build/wiring/$*/foudra_unit.spice $(WIRING_$*)
-	signoff sim studies/wiring.toml array --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 4 \
-	    -D variant=$* --out build/wiring/$*/run || echo "signoff sim reported a missed row or a failed run"
 
 # Main array layout
 # Magic runs in a fresh folder of its own, because it would read a stale .mag there in

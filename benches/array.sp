@@ -35,8 +35,12 @@ xdelay_peak peak_gated peak_lo trim[2] trim[1] trim[0] vdd 0 foudra_delay_line
 xdelay_main main_gated main_lo vdd 0 0 vdd 0 foudra_delay_line
 cwire_main_lo main_lo 0 15f
 cwire_peak_lo peak_lo 0 15f
-xbuffer_main main_lo main_p_pdrv main_p_ndrv main_m_pdrv main_m_ndrv vdd 0 foudra_lo_buffer
-xbuffer_peak peak_lo peak_p_pdrv peak_p_ndrv peak_m_pdrv peak_m_ndrv vdd 0 foudra_lo_buffer
+xcomp_main main_lo main_comp main_en8 main_en7 main_en6 main_en5 main_en4 main_en3 main_en2 main_en1 main_en0
++ vdd 0 foudra_phase_comp
+xcomp_peak peak_lo peak_comp peak_en8 peak_en7 peak_en6 peak_en5 peak_en4 peak_en3 peak_en2 peak_en1 peak_en0
++ vdd 0 foudra_phase_comp
+xbuffer_main main_comp main_p_drv main_m_drv vdd 0 foudra_lo_buffer
+xbuffer_peak peak_comp peak_p_drv peak_m_drv vdd 0 foudra_lo_buffer
 
 * Static enables through 1 kohm, split as the decoder splits the code
 vmain2 main_en2_src 0 {vdd*(floor(main_code/4) > 0)}
@@ -77,10 +81,10 @@ rpeak7 peak_en7_src peak_en7 1k
 rpeak8 peak_en8_src peak_en8 1k
 
 * Arrays and output network: both arrays are the drawn one (foudra_core says why)
-xarray_main main_p_pdrv main_p_ndrv main_m_pdrv main_m_ndrv
+xarray_main main_p_drv main_m_drv
 + main_en8 main_en7 main_en6 main_en5 main_en4 main_en3 main_en2 main_en1 main_en0
 + main_p main_m vdd 0 foudra_main_array
-xarray_peak peak_p_pdrv peak_p_ndrv peak_m_pdrv peak_m_ndrv
+xarray_peak peak_p_drv peak_m_drv
 + peak_en8 peak_en7 peak_en6 peak_en5 peak_en4 peak_en3 peak_en2 peak_en1 peak_en0
 + peak_p peak_m vdd 0 foudra_main_array
 xnetwork main_p main_m peak_p peak_m out 0 foudra_output_network
@@ -88,7 +92,7 @@ rload out 0 50
 
 .option klu
 * Unit 30 (en[0]) is the one unit that the extraction names, and every main code of the sweep is odd, so it is on throughout
-.save v(out) v(lo_src) i(vvdd) v(xarray_main.xunit30.p_bot) v(xarray_main.xunit30.p_pg) v(xarray_main.xunit30.p_ng) v(main_p)
+.save v(out) v(lo_src) i(vvdd) v(xarray_main.xunit30.p_bot) v(xarray_main.xunit30.p_gp) v(xarray_main.xunit30.p_gn) v(main_p)
 
 .control
 set wr_singlescale
@@ -101,8 +105,8 @@ foreach sweep_code 3 17 31 62
   let idd = -i(vvdd)
   let lo = v(lo_src)
   let plate = v(xarray_main.xunit30.p_bot)
-  let pgate = v(xarray_main.xunit30.p_pg)
-  let ngate = v(xarray_main.xunit30.p_ng)
+  let pgate = v(xarray_main.xunit30.p_gp)
+  let ngate = v(xarray_main.xunit30.p_gn)
   let top = v(main_p)
   wrdata array_c{$sweep_code}.dat out idd lo plate pgate ngate top
   destroy all

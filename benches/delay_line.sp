@@ -7,7 +7,8 @@
 vvdd vdd 0 {vdd}
 vvdd_delay vdd_delay 0 {vdd}
 
-* Drive each code from its own LO through 50 ohm, into an LO buffer with loaded drives
+* Drive each code from its own LO through 50 ohm, into a phase compensation at code 0 and
+* an LO buffer with loaded rails, as in the core
 
 * Code 0
 vlo0 lo_src0 0 pulse(0 {vdd} 0 50p 50p {t_lo/2-50p} {t_lo})
@@ -16,11 +17,10 @@ rtrim0_2 trim0_2 0 1k
 rtrim0_1 trim0_1 0 1k
 rtrim0_0 trim0_0 0 1k
 xdelay0 in0 out0 trim0_2 trim0_1 trim0_0 vdd_delay 0 foudra_delay_line
-xbuffer0 out0 pp0 pn0 mp0 mn0 vdd 0 foudra_lo_buffer
-cpp0 pp0 0 100f
-cpn0 pn0 0 100f
-cmp0 mp0 0 100f
-cmn0 mn0 0 100f
+xcomp0 out0 comp0 0 0 0 0 0 0 0 0 0 vdd 0 foudra_phase_comp
+xbuffer0 comp0 p0 m0 vdd 0 foudra_lo_buffer
+cp0 p0 0 220f
+cm0 m0 0 220f
 
 * Code 1
 vlo1 lo_src1 0 pulse(0 {vdd} 0 50p 50p {t_lo/2-50p} {t_lo})
@@ -29,11 +29,10 @@ rtrim1_2 trim1_2 0 1k
 rtrim1_1 trim1_1 0 1k
 rtrim1_0 trim1_0 vdd 1k
 xdelay1 in1 out1 trim1_2 trim1_1 trim1_0 vdd_delay 0 foudra_delay_line
-xbuffer1 out1 pp1 pn1 mp1 mn1 vdd 0 foudra_lo_buffer
-cpp1 pp1 0 100f
-cpn1 pn1 0 100f
-cmp1 mp1 0 100f
-cmn1 mn1 0 100f
+xcomp1 out1 comp1 0 0 0 0 0 0 0 0 0 vdd 0 foudra_phase_comp
+xbuffer1 comp1 p1 m1 vdd 0 foudra_lo_buffer
+cp1 p1 0 220f
+cm1 m1 0 220f
 
 * Code 2
 vlo2 lo_src2 0 pulse(0 {vdd} 0 50p 50p {t_lo/2-50p} {t_lo})
@@ -42,11 +41,10 @@ rtrim2_2 trim2_2 0 1k
 rtrim2_1 trim2_1 vdd 1k
 rtrim2_0 trim2_0 0 1k
 xdelay2 in2 out2 trim2_2 trim2_1 trim2_0 vdd_delay 0 foudra_delay_line
-xbuffer2 out2 pp2 pn2 mp2 mn2 vdd 0 foudra_lo_buffer
-cpp2 pp2 0 100f
-cpn2 pn2 0 100f
-cmp2 mp2 0 100f
-cmn2 mn2 0 100f
+xcomp2 out2 comp2 0 0 0 0 0 0 0 0 0 vdd 0 foudra_phase_comp
+xbuffer2 comp2 p2 m2 vdd 0 foudra_lo_buffer
+cp2 p2 0 220f
+cm2 m2 0 220f
 
 * Code 3
 vlo3 lo_src3 0 pulse(0 {vdd} 0 50p 50p {t_lo/2-50p} {t_lo})
@@ -55,11 +53,10 @@ rtrim3_2 trim3_2 0 1k
 rtrim3_1 trim3_1 vdd 1k
 rtrim3_0 trim3_0 vdd 1k
 xdelay3 in3 out3 trim3_2 trim3_1 trim3_0 vdd_delay 0 foudra_delay_line
-xbuffer3 out3 pp3 pn3 mp3 mn3 vdd 0 foudra_lo_buffer
-cpp3 pp3 0 100f
-cpn3 pn3 0 100f
-cmp3 mp3 0 100f
-cmn3 mn3 0 100f
+xcomp3 out3 comp3 0 0 0 0 0 0 0 0 0 vdd 0 foudra_phase_comp
+xbuffer3 comp3 p3 m3 vdd 0 foudra_lo_buffer
+cp3 p3 0 220f
+cm3 m3 0 220f
 
 * Code 4
 vlo4 lo_src4 0 pulse(0 {vdd} 0 50p 50p {t_lo/2-50p} {t_lo})
@@ -68,11 +65,10 @@ rtrim4_2 trim4_2 vdd 1k
 rtrim4_1 trim4_1 0 1k
 rtrim4_0 trim4_0 0 1k
 xdelay4 in4 out4 trim4_2 trim4_1 trim4_0 vdd_delay 0 foudra_delay_line
-xbuffer4 out4 pp4 pn4 mp4 mn4 vdd 0 foudra_lo_buffer
-cpp4 pp4 0 100f
-cpn4 pn4 0 100f
-cmp4 mp4 0 100f
-cmn4 mn4 0 100f
+xcomp4 out4 comp4 0 0 0 0 0 0 0 0 0 vdd 0 foudra_phase_comp
+xbuffer4 comp4 p4 m4 vdd 0 foudra_lo_buffer
+cp4 p4 0 220f
+cm4 m4 0 220f
 
 * Code 5
 vlo5 lo_src5 0 pulse(0 {vdd} 0 50p 50p {t_lo/2-50p} {t_lo})
@@ -81,11 +77,10 @@ rtrim5_2 trim5_2 vdd 1k
 rtrim5_1 trim5_1 0 1k
 rtrim5_0 trim5_0 vdd 1k
 xdelay5 in5 out5 trim5_2 trim5_1 trim5_0 vdd_delay 0 foudra_delay_line
-xbuffer5 out5 pp5 pn5 mp5 mn5 vdd 0 foudra_lo_buffer
-cpp5 pp5 0 100f
-cpn5 pn5 0 100f
-cmp5 mp5 0 100f
-cmn5 mn5 0 100f
+xcomp5 out5 comp5 0 0 0 0 0 0 0 0 0 vdd 0 foudra_phase_comp
+xbuffer5 comp5 p5 m5 vdd 0 foudra_lo_buffer
+cp5 p5 0 220f
+cm5 m5 0 220f
 
 * Code 6
 vlo6 lo_src6 0 pulse(0 {vdd} 0 50p 50p {t_lo/2-50p} {t_lo})
@@ -94,11 +89,10 @@ rtrim6_2 trim6_2 vdd 1k
 rtrim6_1 trim6_1 vdd 1k
 rtrim6_0 trim6_0 0 1k
 xdelay6 in6 out6 trim6_2 trim6_1 trim6_0 vdd_delay 0 foudra_delay_line
-xbuffer6 out6 pp6 pn6 mp6 mn6 vdd 0 foudra_lo_buffer
-cpp6 pp6 0 100f
-cpn6 pn6 0 100f
-cmp6 mp6 0 100f
-cmn6 mn6 0 100f
+xcomp6 out6 comp6 0 0 0 0 0 0 0 0 0 vdd 0 foudra_phase_comp
+xbuffer6 comp6 p6 m6 vdd 0 foudra_lo_buffer
+cp6 p6 0 220f
+cm6 m6 0 220f
 
 * Code 7
 vlo7 lo_src7 0 pulse(0 {vdd} 0 50p 50p {t_lo/2-50p} {t_lo})
@@ -107,11 +101,10 @@ rtrim7_2 trim7_2 vdd 1k
 rtrim7_1 trim7_1 vdd 1k
 rtrim7_0 trim7_0 vdd 1k
 xdelay7 in7 out7 trim7_2 trim7_1 trim7_0 vdd_delay 0 foudra_delay_line
-xbuffer7 out7 pp7 pn7 mp7 mn7 vdd 0 foudra_lo_buffer
-cpp7 pp7 0 100f
-cpn7 pn7 0 100f
-cmp7 mp7 0 100f
-cmn7 mn7 0 100f
+xcomp7 out7 comp7 0 0 0 0 0 0 0 0 0 vdd 0 foudra_phase_comp
+xbuffer7 comp7 p7 m7 vdd 0 foudra_lo_buffer
+cp7 p7 0 220f
+cm7 m7 0 220f
 
 .option klu
 .save v(vdd) v(in0) v(out0) v(in1) v(out1) v(in2) v(out2) v(in3) v(out3) v(in4) v(out4) v(in5) v(out5) v(in6) v(out6) v(in7) v(out7) i(vvdd_delay)

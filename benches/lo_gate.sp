@@ -25,11 +25,10 @@ rrun0 run_src0 run0 1k
 xgate0 in0 run0 gated0 vdd_gate 0 foudra_lo_gate
 cwire_gated0 gated0 0 10f
 xdelay0 gated0 delayed0 trim_2 trim_1 trim_0 vdd 0 foudra_delay_line
-xbuffer0 delayed0 pp0 pn0 mp0 mn0 vdd 0 foudra_lo_buffer
-cpp0 pp0 0 100f
-cpn0 pn0 0 100f
-cmp0 mp0 0 100f
-cmn0 mn0 0 100f
+xcomp0 delayed0 comp0 0 0 0 0 0 0 0 0 0 vdd 0 foudra_phase_comp
+xbuffer0 comp0 p0 m0 vdd 0 foudra_lo_buffer
+cp0 p0 0 220f
+cm0 m0 0 220f
 
 * Phase 1
 vlo1 lo_src1 0 pulse(0 {vdd} 0 50p 50p {t_lo/2-50p} {t_lo})
@@ -39,11 +38,10 @@ rrun1 run_src1 run1 1k
 xgate1 in1 run1 gated1 vdd_gate 0 foudra_lo_gate
 cwire_gated1 gated1 0 10f
 xdelay1 gated1 delayed1 trim_2 trim_1 trim_0 vdd 0 foudra_delay_line
-xbuffer1 delayed1 pp1 pn1 mp1 mn1 vdd 0 foudra_lo_buffer
-cpp1 pp1 0 100f
-cpn1 pn1 0 100f
-cmp1 mp1 0 100f
-cmn1 mn1 0 100f
+xcomp1 delayed1 comp1 0 0 0 0 0 0 0 0 0 vdd 0 foudra_phase_comp
+xbuffer1 comp1 p1 m1 vdd 0 foudra_lo_buffer
+cp1 p1 0 220f
+cm1 m1 0 220f
 
 * Phase 2
 vlo2 lo_src2 0 pulse(0 {vdd} 0 50p 50p {t_lo/2-50p} {t_lo})
@@ -53,11 +51,10 @@ rrun2 run_src2 run2 1k
 xgate2 in2 run2 gated2 vdd_gate 0 foudra_lo_gate
 cwire_gated2 gated2 0 10f
 xdelay2 gated2 delayed2 trim_2 trim_1 trim_0 vdd 0 foudra_delay_line
-xbuffer2 delayed2 pp2 pn2 mp2 mn2 vdd 0 foudra_lo_buffer
-cpp2 pp2 0 100f
-cpn2 pn2 0 100f
-cmp2 mp2 0 100f
-cmn2 mn2 0 100f
+xcomp2 delayed2 comp2 0 0 0 0 0 0 0 0 0 vdd 0 foudra_phase_comp
+xbuffer2 comp2 p2 m2 vdd 0 foudra_lo_buffer
+cp2 p2 0 220f
+cm2 m2 0 220f
 
 * Phase 3
 vlo3 lo_src3 0 pulse(0 {vdd} 0 50p 50p {t_lo/2-50p} {t_lo})
@@ -67,11 +64,10 @@ rrun3 run_src3 run3 1k
 xgate3 in3 run3 gated3 vdd_gate 0 foudra_lo_gate
 cwire_gated3 gated3 0 10f
 xdelay3 gated3 delayed3 trim_2 trim_1 trim_0 vdd 0 foudra_delay_line
-xbuffer3 delayed3 pp3 pn3 mp3 mn3 vdd 0 foudra_lo_buffer
-cpp3 pp3 0 100f
-cpn3 pn3 0 100f
-cmp3 mp3 0 100f
-cmn3 mn3 0 100f
+xcomp3 delayed3 comp3 0 0 0 0 0 0 0 0 0 vdd 0 foudra_phase_comp
+xbuffer3 comp3 p3 m3 vdd 0 foudra_lo_buffer
+cp3 p3 0 220f
+cm3 m3 0 220f
 
 * Phase 4
 vlo4 lo_src4 0 pulse(0 {vdd} 0 50p 50p {t_lo/2-50p} {t_lo})
@@ -81,11 +77,10 @@ rrun4 run_src4 run4 1k
 xgate4 in4 run4 gated4 vdd_gate 0 foudra_lo_gate
 cwire_gated4 gated4 0 10f
 xdelay4 gated4 delayed4 trim_2 trim_1 trim_0 vdd 0 foudra_delay_line
-xbuffer4 delayed4 pp4 pn4 mp4 mn4 vdd 0 foudra_lo_buffer
-cpp4 pp4 0 100f
-cpn4 pn4 0 100f
-cmp4 mp4 0 100f
-cmn4 mn4 0 100f
+xcomp4 delayed4 comp4 0 0 0 0 0 0 0 0 0 vdd 0 foudra_phase_comp
+xbuffer4 comp4 p4 m4 vdd 0 foudra_lo_buffer
+cp4 p4 0 220f
+cm4 m4 0 220f
 
 * Phase 5
 vlo5 lo_src5 0 pulse(0 {vdd} 0 50p 50p {t_lo/2-50p} {t_lo})
@@ -95,11 +90,10 @@ rrun5 run_src5 run5 1k
 xgate5 in5 run5 gated5 vdd_gate 0 foudra_lo_gate
 cwire_gated5 gated5 0 10f
 xdelay5 gated5 delayed5 trim_2 trim_1 trim_0 vdd 0 foudra_delay_line
-xbuffer5 delayed5 pp5 pn5 mp5 mn5 vdd 0 foudra_lo_buffer
-cpp5 pp5 0 100f
-cpn5 pn5 0 100f
-cmp5 mp5 0 100f
-cmn5 mn5 0 100f
+xcomp5 delayed5 comp5 0 0 0 0 0 0 0 0 0 vdd 0 foudra_phase_comp
+xbuffer5 comp5 p5 m5 vdd 0 foudra_lo_buffer
+cp5 p5 0 220f
+cm5 m5 0 220f
 
 * Phase 6
 vlo6 lo_src6 0 pulse(0 {vdd} 0 50p 50p {t_lo/2-50p} {t_lo})
@@ -109,11 +103,10 @@ rrun6 run_src6 run6 1k
 xgate6 in6 run6 gated6 vdd_gate 0 foudra_lo_gate
 cwire_gated6 gated6 0 10f
 xdelay6 gated6 delayed6 trim_2 trim_1 trim_0 vdd 0 foudra_delay_line
-xbuffer6 delayed6 pp6 pn6 mp6 mn6 vdd 0 foudra_lo_buffer
-cpp6 pp6 0 100f
-cpn6 pn6 0 100f
-cmp6 mp6 0 100f
-cmn6 mn6 0 100f
+xcomp6 delayed6 comp6 0 0 0 0 0 0 0 0 0 vdd 0 foudra_phase_comp
+xbuffer6 comp6 p6 m6 vdd 0 foudra_lo_buffer
+cp6 p6 0 220f
+cm6 m6 0 220f
 
 * Phase 7
 vlo7 lo_src7 0 pulse(0 {vdd} 0 50p 50p {t_lo/2-50p} {t_lo})
@@ -123,11 +116,10 @@ rrun7 run_src7 run7 1k
 xgate7 in7 run7 gated7 vdd_gate 0 foudra_lo_gate
 cwire_gated7 gated7 0 10f
 xdelay7 gated7 delayed7 trim_2 trim_1 trim_0 vdd 0 foudra_delay_line
-xbuffer7 delayed7 pp7 pn7 mp7 mn7 vdd 0 foudra_lo_buffer
-cpp7 pp7 0 100f
-cpn7 pn7 0 100f
-cmp7 mp7 0 100f
-cmn7 mn7 0 100f
+xcomp7 delayed7 comp7 0 0 0 0 0 0 0 0 0 vdd 0 foudra_phase_comp
+xbuffer7 comp7 p7 m7 vdd 0 foudra_lo_buffer
+cp7 p7 0 220f
+cm7 m7 0 220f
 
 * Start with the latches cleared. The gate has no reset and clears itself within one LO
 * period while run is low, but an operating point can leave a latch metastable.

@@ -3,10 +3,8 @@
 vvdd vdd 0 {vdd}
 
 * Static drive: side p with its NMOS switches on, side m with its PMOS switches on
-rdrive_pp p_pdrv vdd 1k
-rdrive_pn p_ndrv vdd 1k
-rdrive_mp m_pdrv 0 1k
-rdrive_mn m_ndrv 0 1k
+rdrive_p p_drv 0 1k
+rdrive_m m_drv vdd 1k
 ren8 en8 vdd 1k
 ren7 en7 vdd 1k
 ren6 en6 vdd 1k
@@ -16,7 +14,7 @@ ren3 en3 vdd 1k
 ren2 en2 vdd 1k
 ren1 en1 vdd 1k
 ren0 en0 vdd 1k
-xarray p_pdrv p_ndrv m_pdrv m_ndrv en8 en7 en6 en5 en4 en3 en2 en1 en0 top_p top_m vdd 0 foudra_main_array
+xarray p_drv m_drv en8 en7 en6 en5 en4 en3 en2 en1 en0 top_p top_m vdd 0 foudra_main_array
 vac_p top_p 0 dc 0 ac 1
 vac_m top_m 0 dc 0 ac 1
 

@@ -2,7 +2,7 @@
 
 .include spice/foudra_core.spice
 .include spice/foudra_output_network.spice
-.include build/decoder/foudra_decoder.spice
+.include build/decoder/foudra_decoder_cosim.spice
 .include params/trim.spice
 
 .param f_lo=900e6

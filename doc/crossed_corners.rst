@@ -24,7 +24,8 @@ one simulation (the array testbench with both arrays extracted). The target exit
 when any crossing misses a row or fails to run, after the table is written.
 
 The configuration ``crossed/foudra_crossed.toml`` holds the crossings, the benches network,
-delay_line, lo_buffer, unit, lo_gate and array, and copies of their rows. Two rows need a note:
+delay_line, phase_comp, lo_buffer, unit, drive, lo_gate and array, and copies of their rows
+that hold at every corner. Two rows need a note:
 
 - delay_line_lsb binds at tt alone in the sign-off, where the trim code is found, so here it
   is printed and gates nothing.
@@ -34,18 +35,18 @@ delay_line, lo_buffer, unit, lo_gate and array, and copies of their rows. Two ro
 Results
 -------
 
-The run below used the present design: the unit drawn in columns, the LO buffer whose
-non-overlap follows gate delays with a 1/2 first inverter in both rail chains, the
-compensation capacitors in every unit, the peaking LO gate, the recorded trim code 5, and
-in the unit and array testbenches the drawn array, from its extraction. The pass
-(``make -j3 crossed``) took 14 minutes of wall time on this machine, the first 6 of them
-beside a trim search, and holds the row rail_dead_time.
+The run below used the rebuilt switch drive: one drive rail a side from the LO buffer, the
+unit's ratioed sensing gates, which take the non-overlap from the opposite switch gate, the
+phase compensation block ahead of each LO buffer, the peaking LO gate, the recorded trim
+code, and in the unit, drive and array testbenches the drawn array, from its extraction.
+The pass (``make -j2 crossed``) took 11 minutes of wall time on this machine, beside a trim
+search.
 
 .. crossed-table-begin
 
 .. This table is written by scripts/crossed_table.py. Edit the text around it.
 
-The table below comes from ``make crossed``, run on 2026-12-21 (UTC) on the schematic netlists of the blocks, and on the extracted layout of foudra_main_array (capacitance only) in every bench that holds it.
+The table below comes from ``make crossed``, run on 2026-12-22 (UTC) on the schematic netlists of the blocks, and on the extracted layout of foudra_main_array (capacitance only) in every bench that holds it.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -117,116 +118,108 @@ The table below comes from ``make crossed``, run on 2026-12-21 (UTC) on the sche
      - 8.393, met
    * - delay_line_max (delay_line.delay_max_ps)
      - at most 300 ps
-     - 242.4, met
-     - 176.3, met
-     - 242.4, met
-     - 233.2, met
-     - 127.3, met
-     - 134.9, met
+     - 241.1, met
+     - 175.1, met
+     - 241.1, met
+     - 232, met
+     - 126.4, met
+     - 133.9, met
    * - delay_line_monotonic (delay_line.lsb_min_ps)
      - at least 1 ps
-     - 3.779, met
-     - 3.743, met
-     - 3.779, met
-     - 4.745, met
-     - 2.397, met
-     - 2.926, met
+     - 3.793, met
+     - 3.753, met
+     - 3.793, met
+     - 4.726, met
+     - 2.401, met
+     - 2.921, met
    * - delay_line_lsb (delay_line.lsb_max_ps)
      - at most 8 ps
-     - 11.73, missed (printed only)
-     - 7.798, met (printed only)
-     - 11.73, missed (printed only)
-     - 9.76, missed (printed only)
-     - 7.037, met (printed only)
-     - 6.554, met (printed only)
+     - 11.7, missed (printed only)
+     - 7.772, met (printed only)
+     - 11.7, missed (printed only)
+     - 9.787, missed (printed only)
+     - 7.003, met (printed only)
+     - 6.571, met (printed only)
    * - delay_line_duty_low (delay_line.duty_min_pct)
      - at least 48 %
-     - 49.88, met
+     - 49.9, met
      - 49.86, met
-     - 49.88, met
-     - 48.84, met
-     - 50.58, met
-     - 50.48, met
+     - 49.9, met
+     - 48.82, met
+     - 50.59, met
+     - 50.47, met
    * - delay_line_duty_high (delay_line.duty_max_pct)
      - at most 52 %
      - 51.54, met
-     - 49.91, met
+     - 49.89, met
      - 51.54, met
      - 49.37, met
-     - 50.99, met
+     - 50.98, met
      - 50.59, met
    * - delay_line_swing (delay_line.swing_pct)
      - at least 90 %
-     - 99.85, met
-     - 99.95, met
-     - 99.85, met
-     - 99.78, met
+     - 99.91, met
+     - 99.97, met
+     - 99.91, met
+     - 99.82, met
      - 100, met
      - 99.99, met
    * - antiphase_skew (lo_buffer.antiphase_skew_ps)
      - at most 5 ps
-     - 7.742, **missed**
-     - 4.805, met
-     - 7.741, **missed**
-     - 6.156, **missed**
-     - 2.41, met
-     - 3.902, met
+     - 2.072, met
+     - 2.794, met
+     - 2.072, met
+     - 3.281, met
+     - 0.152, met
+     - 2.476, met
    * - enable_delay_change (lo_buffer.enable_delay_change_ps)
      - at most 2 ps
-     - 24.77, **missed**
-     - 8.6, **missed**
-     - 13.59, **missed**
-     - 10.75, **missed**
-     - 12.94, **missed**
-     - 12.14, **missed**
-   * - rail_dead_time (lo_buffer.rail_dead_min_ps)
-     - at least 30 ps
-     - 81.07, met
-     - 54.26, met
-     - 80.91, met
-     - 73.25, met
-     - 39.51, met
-     - 40.04, met
+     - 0.257, met
+     - 0.179, met
+     - 0.257, met
+     - 0.216, met
+     - 0.267, met
+     - 0.077, met
    * - nonoverlap_min (unit.nonoverlap_min_ps)
      - at least 10 ps
-     - 58.29, met
-     - 4.327, **missed**
-     - 58.87, met
-     - 28.37, met
-     - 3.999, **missed**
-     - -12.87, **missed**
+     - 78.81, met
+     - 17.85, met
+     - 79.45, met
+     - 23.06, met
+     - 24.57, met
+     - 2.696, **missed**
    * - nonoverlap_max (unit.nonoverlap_max_ps)
      - at most 60 ps
-     - 120.1, **missed**
-     - 35.37, met
-     - 114.7, **missed**
-     - 67.37, **missed**
-     - 31.87, met
-     - 14.68, met
+     - 110.2, **missed**
+     - 51.56, met
+     - 107.6, **missed**
+     - 97.8, **missed**
+     - 40.91, met
+     - 33.79, met
    * - switch_resistance (unit.ron_side_ohm)
      - at most 10 ohm
-     - 9.475, met
-     - 7.86, met
-     - 9.475, met
-     - 9.463, met
-     - 6.431, met
-     - 6.719, met
+     - 9.14, met
+     - 7.644, met
+     - 9.14, met
+     - 9.157, met
+     - 6.206, met
+     - 6.518, met
    * - array_ampm_main (array.array_ampm_main_deg)
      - at most 4 deg
-     - 26.18, **missed**
-     - 12.29, **missed**
-     - 19.82, **missed**
-     - 16.9, **missed**
-     - 10.75, **missed**
-     - 10.15, **missed**
+     - 9.995, **missed**
+     - 1.723, met
+     - 8.848, **missed**
+     - 6.355, **missed**
+     - 1.399, met
+     - 0.7073, met
    * - array_ampm (array.array_ampm_pp_deg)
      - at most 8 deg
-     - 35.91, **missed**
-     - 16.74, **missed**
-     - 25.82, **missed**
-     - 22.69, **missed**
-     - 15.65, **missed**
-     - 14.63, **missed**
+     - 22.76, **missed**
+     - 7.142, met
+     - 16.94, **missed**
+     - 14.52, **missed**
+     - 7.413, met
+     - 5.882, met
    * - lo_gate_pulse_min (lo_gate.lo_gate_pulse_min_pct)
      - at least 90 %
      - 99.23, met
@@ -262,9 +255,9 @@ The table below comes from ``make crossed``, run on 2026-12-21 (UTC) on the sche
    * - lo_gate_duty_change (lo_gate.lo_gate_duty_change_pct)
      - -1 to 1 %
      - 0.383, met
-     - -0.2954, met
+     - -0.2953, met
      - 0.383, met
-     - -0.5204, met
+     - -0.5203, met
      - 0.2386, met
      - -0.04662, met
    * - lo_gate_delay (lo_gate.lo_gate_delay_ps)
@@ -288,8 +281,8 @@ The table below comes from ``make crossed``, run on 2026-12-21 (UTC) on the sche
      - 44.94, met
      - 363.6, met
      - 44.94, met
-     - 66.85, met
-     - 32.87, met
+     - 66.88, met
+     - 32.86, met
      - 722.2, met
    * - lo_gate_stopped_level (lo_gate.lo_gate_stopped_level_mv)
      - at most 50 mV
@@ -299,6 +292,38 @@ The table below comes from ``make crossed``, run on 2026-12-21 (UTC) on the sche
      - 3.279, met
      - 2.589, met
      - 4.774, met
+   * - phase_comp_monotonic (phase_comp.step_min_ps)
+     - at least 0 ps
+     - 5.722, met
+     - 2.435, met
+     - 3.291, met
+     - 3.154, met
+     - 2.904, met
+     - 3.3, met
+   * - phase_comp_duty_0 (phase_comp.duty_change_code0_pct)
+     - -1 to 1 %
+     - -0.4567, met
+     - 0.0459, met
+     - -0.4691, met
+     - -0.5111, met
+     - 0.3151, met
+     - 0.04743, met
+   * - phase_comp_duty_31 (phase_comp.duty_change_code31_pct)
+     - -1 to 1 %
+     - 0.7119, met
+     - 0.07416, met
+     - 0.0927, met
+     - -0.5545, met
+     - 0.4486, met
+     - -0.1545, met
+   * - gate_transition (drive.gate_transition_ps)
+     - at most 110 ps
+     - 148.1, **missed**
+     - 119.6, **missed**
+     - 148, **missed**
+     - 146.3, **missed**
+     - 88.28, met
+     - 96.2, met
 
 .. crossed-table-end
 
@@ -308,37 +333,27 @@ What failed
 Six rows of the project's own missed at one or more crossings. Every one of them misses at
 a sign-off corner too and stands in the list of open items with its reason.
 
-nonoverlap_min misses at the three fast crossings: 4.3 ps at fast_hot_lowvdd, 4.0 ps at
-ff_rchigh_cold and -12.9 ps at ff_rchigh_hot, against at least 10 ps. The unit testbench now
-reads the drawn unit, whose side m falling edge is the short one, and it misses at the
-sign-off corner ff_cold (4.4 ps) and in the row nonoverlap_min_hot (-12.4 ps at ff_cold and
-85 C) as well (Design failures, "Non-overlap of the drawn unit"). The high-value passives at
-85 C take a further 0.5 ps.
+nonoverlap_min misses at ff_rchigh_hot alone, with 2.7 ps against at least 10 ps, as the
+row nonoverlap_min_hot does at ff_cold and 85 C (3.3 ps). The other fast crossings read
+17.9 ps (fast_hot_lowvdd) and 24.6 ps (ff_rchigh_cold).
 
-nonoverlap_max misses at slow_cold (120.1 ps), ss_rclow_cold (114.7 ps) and ss_rclow_hot
-(67.4 ps) against at most 60 ps, as at the sign-off corners ss_cold and ss_hot.
+nonoverlap_max misses at slow_cold (110.2 ps), ss_rclow_cold (107.6 ps) and ss_rclow_hot
+(97.8 ps) against at most 60 ps, as at the sign-off corners ss_cold and ss_hot.
 
-antiphase_skew misses at the three slow crossings (7.7 ps at ss and -40 C with either set
-of passives, 6.2 ps at ss_rclow_hot) and is met at the fast ones (2.4 to 4.8 ps), as at the
-sign-off corners.
+gate_transition misses at the three slow crossings (146 to 148 ps) and at fast_hot_lowvdd
+(119.6 ps) against at most 110 ps: the fights of the sensing gates slow the switch gates
+(Design failures, "Drawn ratioed unit over its capacitance budget").
 
-enable_delay_change misses at every crossing (8.6 to 24.8 ps against 2 ps): it measures the
-compensation capacitors that every enabled unit switches onto its rails on purpose.
-
-array_ampm_main and array_ampm miss at every crossing, from 10.2 and 14.6 degrees at
-ff_rchigh_hot to 26.2 and 35.9 degrees at slow_cold, as at every sign-off corner. The
-passives move the AM-PM: with low-value passives at ss it is lower (19.8 and 25.8 degrees
-at ss_rclow_cold).
+array_ampm_main and array_ampm miss at the three slow crossings, from 6.4 and 14.5 degrees
+at ss_rclow_hot to 10.0 and 22.8 degrees at slow_cold, and are met at the fast ones.
 
 The printed row delay_line_lsb reaches 11.7 ps at ss and -40 C with either set of passives,
 and 9.8 ps at ss_rclow_hot, against its limit of 8 ps at tt. The step of the starved delay
 line follows the transistors and not the passives.
 
-rail_dead_time is met at every crossing, with 39.5 ps at ff_rchigh_cold the shortest
-against at least 30 ps. Every other row is met at every crossing, the nine LO gate rows
-among them. The output
-network's efficiency stays within 72.7 to 72.9 %, and its detuning moves with the
-capacitors alone.
+Every other row is met at every crossing: the LO buffer's antiphase skew and enable delay
+change, the phase compensation's rows, the nine LO gate rows, and the output network, whose
+efficiency stays within 72.7 to 72.8 % and whose detuning moves with the capacitors alone.
 
 What was not run
 ----------------

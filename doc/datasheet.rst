@@ -6,8 +6,8 @@ Foudra is a 900 MHz voltage-mode Doherty switched-capacitor power amplifier for 
 enable the units of the main array and codes 32 to 62 those of the peaking array, whose
 voltage adds in series with the main array's in two transformers, so that the main array's
 load halves at full power and the efficiency peaks again at code 31 (6 dB back-off). The
-macro holds the LO gates, the delay lines, the LO buffers, the two drawn capacitor arrays
-and the decoder. The transformers and the output match lie outside it.
+macro holds the LO gates, the delay lines, the phase compensation, the LO buffers, the two
+drawn capacitor arrays and the decoder. The transformers and the output match lie outside it.
 
 Pins
 ----
@@ -22,7 +22,7 @@ rst_n         input     asynchronous reset, active low; clears every enable and 
 trim[2:0]     input     peaking delay line trim code, set once in production (Trim)
 main_p/main_m output    top plates of the main array, sides p and m
 peak_p/peak_m output    top plates of the peaking array, sides p and m
-vdd           supply    LO gates, delay lines, LO buffers and arrays
+vdd           supply    LO gates, delay lines, phase compensation, LO buffers and arrays
 vddd          supply    decoder and enable drivers
 vss           supply    ground
 ============= ========= ===========================================================================
@@ -48,14 +48,15 @@ The table gives every row of the sign-off configuration at the four corners (tt:
 with the passives at the matching extreme). The column From says whether a figure comes
 from the model, a schematic, or transistors with the drawn arrays extracted
 (capacitance only). A whole-circuit figure holds every analog block as transistors from its
-schematic and the decoder as kit standard cells beside the extracted arrays. The trim code
-is 5 at every corner. A row marked missed stands in ``signoff/pending`` with its best
-figure and its reason. The output power, both efficiency rows, AM-PM, the array AM-PM rows,
-the non-overlap rows and the LO buffer's antiphase skew miss with the present switch drive,
-which is to be rebuilt to the budget of the architecture's Switch drive section. The enable
-delay change measures the AM-PM compensation on the drive rails, which moves to a block of
-its own with that drive, and the INL under mismatch misses by 0.0035 LSB in one of six
-samples.
+schematic beside the extracted arrays, and the decoder's synthesised netlist in
+co-simulation with its enable drivers as transistors. The trim code is TRIMCODE at every
+corner. A row marked missed stands in ``signoff/pending`` with its best figure and its
+reason. The switch drive is rebuilt (one drive rail a side, break-before-make at each
+switch, a phase compensation block ahead of each LO buffer), but its drawn units switch
+about 169 fF a unit side against a budget of 90 fF, so the output power, both efficiency
+rows and the AM-PM rows still miss at the slow corners, with the drive's own rows
+(capacitance, gate edges, f_sw) and the non-overlap limits at ss_cold and at ff_cold and
+85 C.
 
 .. include:: datasheet_results.rst
 

@@ -187,6 +187,46 @@ seeded OFDM calculation. The cases below came from that reading.
      - The whole testbench's sweep is 2, 8, 12, 16, 20, 24, 28, 31, 35, 39, 43, 47, 51, 55,
        59, 62, and the model's comparison sweep is 8, 16, 24, 31, 39, 47, 55, 62.
      - model testbench row model_agreement at every corner
+   * - 18
+     - A drive budget of 75 fF a unit side cannot hold today's 16 and 5.3 um switches: their
+       gates, the gate inverters, the enable gate and the bottom-plate drains take about
+       52 fF, which leaves 23 fF for wiring that is 50 fF drawn and 31 fF at best.
+     - serious
+     - The budget is a table of nodes, at most 90 fF a unit side, with f_sw at least
+       7.5 GHz. The rebuilt unit (one drive rail a side, an enable NAND2, ratioed sensing
+       gates and fan-out-4 gate inverters) reads 166.6 to 169.3 fF drawn, and those rows
+       stand unmet in signoff/pending with their analysis (Design failures, "Drawn ratioed
+       unit over its capacitance budget").
+     - drive testbench rows drive_capacitance, drive_capacitance_idle and
+       switching_frequency; whole testbench row efficiency_backoff at every corner
+   * - 19
+     - A 60 ps switch-gate edge at ss_hot is out of reach at a fan-out of 4, and a dead time
+       between the drive rails cannot hold 10 to 60 ps with such edges over the corners.
+     - serious
+     - Transition budget 110 ps at every corner. The LO buffer makes one rail a side with
+       no dead time, and each unit takes its non-overlap from the opposite switch gate with
+       two-input gates. The rail dead time row went with the rails it measured; the
+       non-overlap rows judge the switch gates themselves.
+     - drive testbench row gate_transition; unit testbench rows nonoverlap_min,
+       nonoverlap_min_hot and nonoverlap_max
+   * - 20
+     - The Miller load of enabled gate inputs has the right sign but a tenth of the size the
+       AM-PM needs, and rail capacitors large enough cost about 3.3 mW a path at ss_hot.
+     - serious
+     - The compensation is a block of its own ahead of each LO buffer (foudra_phase_comp):
+       an inverter into MIM capacitors switched by that array's segment enables, 0.45 to
+       0.51 mW. The LO buffer's rails no longer change with the code, and its enable
+       gate's rail device sits at vss so that its load does not change with en either.
+     - array testbench rows array_ampm_main and array_ampm at every corner; drive testbench
+       row phase_comp_power; phase_comp testbench rows; lo_buffer testbench row
+       enable_delay_change
+   * - 21
+     - An LO path of 4.5 mW needs lighter rails than upper metal gives once the enable-gate
+       inputs sit on them.
+     - serious
+     - LO path budget 5.5 mW at tt with at most 150 fF of wire a rail. The rails run on met5
+       over the units, 135 to 140 fF extracted, and the LO path reads 3.48 mW at tt.
+     - drive testbench row lo_path_power; extracted rail capacitance in Main array layout
    * - 22
      - Two of the planned CI cuts give nothing (the drive keeps its device count without the
        fixed inverters, and the code window cannot shrink), and the EVM and model sweeps
@@ -213,6 +253,5 @@ seeded OFDM calculation. The cases below came from that reading.
      - trim testbench, rows trim_settling and trim_recorded
 
 A reading of the switch drive after both arrays were drawn added cases 18 to 23, with hand
-arithmetic from the kit's gate and drain capacitances and no circuit simulation. Cases 22
-and 23, on the CI time and the trim search, stand in the table above. Cases 18 to 21 bear on
-the switch drive, which is not rebuilt yet, and join the table with it.
+arithmetic from the kit's gate and drain capacitances and no circuit simulation. Cases 18 to
+21 bear on the rebuilt switch drive, cases 22 and 23 on the CI time and the trim search.

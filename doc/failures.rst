@@ -747,3 +747,124 @@ the whole testbench does and measures 2. At ss_cold it then read code 8 within 0
 testbench alone, 2026-12-21), and the EVM read -38.29 dB against -38.38 before. In the CI
 run of 76c40d0 every code of the EVM table lay within 0.009 dB and 0.11, 0.32, 0.11 and
 0.17 degree of the whole testbench of the same run at tt, ss_cold, ss_hot and ff_cold.
+
+Switch drive rebuilt: break-before-make through stacked gates
+-------------------------------------------------------------
+
+The rebuilt unit (architecture, Switch drive) first took its non-overlap from the opposite
+switch gate through a static NOR2 (kp from d and gn) and NAND2 (kn from d and gp), each
+followed by an inverter at a fan-out of about 4 into its switch gate, with one drive rail a
+side. On the schematic array with 150 fF rails and a stand-in rail driver the non-overlap
+read 67 to 110 ps at tt, 127 to 191 ps at ss_cold and 35 to 72 ps at ff_cold at 85 C, and
+the switching capacitance 80.6 fF a unit side at tt. At ss_cold the NMOS threshold (0.70 V)
+and vdd less the PMOS threshold (0.71 V) nearly coincide, so the NOR's PMOS stack cannot
+start until gn has crossed the very threshold the measurement starts from, and the whole
+rise of kp through two series PMOS and the fall of gp lie inside the window. Wider stacks
+(attempts a5 and a6) gave 24 to 146 ps at 101 to 110 fF. Drawn (extraction at the
+interface's widths), the array testbench at tt read dead times of 207 and 139 ps at the
+plate, an AM-PM of 30.6 degrees over codes 3, 17, 31 and 62, 13.85 dBm at code 62 and 22.0
+and 28.9 % at codes 31 and 62 (signoff sim, 2026-12-22). Low-threshold PMOS in the stacks
+(whose models start at L = 0.35 um) moved ss_cold only from 191 to 172 ps. Not kept.
+
+Fix: ratioed sensing gates. kp is pulled up by the d-gated PMOS alone and held low by an
+NMOS on gn, and kn is pulled down by the d-gated NMOS alone and held high by a PMOS on gp,
+so each gate fights only until the opposite switch gate crosses its own device's threshold
+and then switches at once. In steady state they equal the NOR and NAND, and no static state
+holds a fight. On the schematic the non-overlap read 10.3 to 59.7 ps over the five corners
+(18 sizings recorded), at 102.8 fF a unit side.
+
+Enable gate loaded its rail by the enable
+------------------------------------------
+
+The enable NAND2 first had its rail device at the output and its en device at vss. With
+en low the rail device's source floats, so each rail carried 26 to 28 fF more with every
+enable high than with every enable low, and the lo_buffer testbench read an
+enable_delay_change of 2.6 to 2.9 ps (tt and ss_cold, signoff sim, 2026-12-22) against at
+most 2. The en device now sits at the output and the rail device at vss, whose source stays
+at vss whatever en is: 0.20 to 0.27 ps at the four corners.
+
+Drawn ratioed unit over its capacitance budget
+----------------------------------------------
+
+The ratioed unit drawn compact (devices under the capacitor, rails on met5, 135 to 140 fF a
+rail) carries about 51 fF a side of wiring on its switching nets (d 7.2, kp 6.7, kn 7.2, gp
+7.4, gn 6.0, bot 10.1 and 4.4 fF to the top plate), against 31 fF in the plan's compact
+estimate; a second drawing round that moved the bottom plate onto a met3 bar clear of the
+vdd rail saved 2.5 fF a side and no more (Main array layout). The drive testbench then read
+166.6 to 169.3 fF a unit side at the four corners with every enable high, against a budget
+of 90 fF at tt, and switch-gate edges of 88 to 148 ps against 110 ps (signoff sim,
+2026-12-22). By hand about 30 to 36 fF of it is the crowbar of the two fights, each lasting
+two stage delays from d's edge until the opposite gate crosses its threshold. The array
+testbench read (drawn arrays, trim code 5 of the former drive):
+
+=========  ==========  ==========  ===========  ===============  ==========
+Corner     eff31 %     eff62 %     pout62 dBm   AM-PM main deg   AM-PM deg
+=========  ==========  ==========  ===========  ===============  ==========
+tt         19.9        29.6        15.36        1.84             7.90
+ss_cold    16.1        21.6        12.29        6.09             18.04
+ss_hot     16.4        23.9        13.02        3.76             15.57
+ff_cold    21.3        31.5        16.76        1.76             3.18
+=========  ==========  ==========  ===========  ===============  ==========
+
+Attempt: weaker fights and smaller drivers, judged with the extraction's wiring added to
+the schematic (17 sizings and four other arrangements recorded). The best, 130.6 fF a unit
+side modelled, stretched the non-overlap to 160 ps at ss_cold and the gate edges to 166 ps
+at ss_hot. Drawn, it read 121 to 133 fF, but at ss_cold 14.4 % at code 62 and 8.8 dBm,
+because the weak chain barely switched there, and at tt one code's plate never rose in the
+array testbench's window. Stacks with the holding device dropped (a node left floating for
+the transition) kept at least 38 ps at ff_cold at 85 C, but reached 180 to 259 ps at
+ss_cold at the same capacitance. Not kept: the stronger ratioed unit stays.
+
+Attempt: a lighter LO buffer taper (32/13, 8/3.2, 2/0.8 against 64/26, 15/6, 3/1.2) cut
+the buffer from 2.93 to 2.55 mW at tt but slowed the rails to 107 ps, which lengthens the
+fights in every unit. Not kept.
+
+What stands: the wiring and the devices that a fan-out-4 chain into it needs already make
+about 87 fF a unit side before any logic or crowbar, so the 90 fF budget is out of reach
+with this floorplan and these switches, and the efficiency rows miss at the slow corners.
+The rows drive_capacitance, gate_transition and switching_frequency stand in
+signoff/pending with these figures.
+
+Phase compensation corner scaling
+---------------------------------
+
+Taking the compensation out of the array testbench's main-half phases by hand, the slope
+that flattens codes 3, 17 and 31 best is 1.04, 2.56, 2.16 and 0.46 ps a code at tt,
+ss_cold, ss_hot and ff_cold, and the block's inverter into switched MIM gives 1.16, 2.07,
+1.97 and 0.67. Stacked and long-channel input stages, diode-loaded stages and pass-device
+gate drives were tried on the phase_comp testbench (signoff sim, 2026-12-22): a two-stage
+cascade with threshold-dropped NMOS drive matched all four slopes within 4 % but needed
+about 1 mW against 0.5 mW, and a single node with that drive fixed only the rising edge
+and broke the duty cycle. Not kept: the plain inverter stays, and the main-half AM-PM at
+ss_cold stays over its 4 degree budget.
+
+Phase compensation loaded the delay line
+----------------------------------------
+
+The compensation's 6/15 input inverter loaded the delay line's output stage (4.5/1.6 at
+L = 0.3 um) five times harder than the LO buffer's input had, and the delay_line
+testbench read 326 ps at code 0 at ss_cold, an LSB of 12.4 ps and a duty cycle of 44.4 %
+(signoff sim, 2026-12-22). Two small inverters (1.3/3, then 3/6.2) now take the delay
+line's edge into the 6/15 driver: 242 ps, an LSB of 7.65 ps at tt and duty 48.9 to 51.6 %.
+Their first widths (1.5/3 and 3/7) left the compensation's duty change at 2.35 % at
+ss_cold, code 31; trimming them to equal rise and fall delay gave -0.50 to +0.71 %.
+
+Decoder co-simulation in Icarus
+-------------------------------
+
+The whole testbench first ran the decoder's gate netlist in Icarus under d_cosim. Icarus
+cannot step back when ngspice rejects a time step after a digital event, and every clock
+edge printed a time-reversal error, which signoff reads as a failed run (whole testbench
+at tt, 2026-12-22). The gate netlist is now compiled by Verilator (vlnggen), which holds no
+time of its own, and d_cosim gives each output 150 ps.
+
+Trim search with the decoder in co-simulation
+---------------------------------------------
+
+The trim search ran several static transients in one ngspice session, each from its own
+operating point. With the decoder in co-simulation only the first transient of each session
+ran: in the later ones the output stayed under 1 mV, every trim code read the same phase
+(-163.6 degrees at code 35) and the search stopped with "output does not rise from code 31
+to 35" (make trim, 2026-12-22). A deck of the decoder alone ran two transients correctly, so
+the cause within the whole deck was not found. Each static run now takes an ngspice session
+of its own, the sweep first, with as many at once as the bench is told.

@@ -1,4 +1,4 @@
 * Peaking delay line trim code, read by the whole-circuit testbench
 * Written by make trim (scripts/trim.py record) from the full search at tt, do not edit
-* Phase step from code 31 to code 35 by trim code, deg: 0 -1.035, 1 -0.761, 2 -0.513, 3 -0.302, 4 -0.088, 5 +0.075, 6 +0.224, 7 +0.353
-.param trim_code=5
+* Phase step from code 31 to code 35 by trim code, deg: 0 +0.301, 1 +0.559, 2 +0.792, 3 +0.984, 4 +1.178, 5 +1.324, 6 +1.457, 7 +1.573
+.param trim_code=0

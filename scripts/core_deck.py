@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+import time
 
 import measure
 from measure import MeasureError
@@ -14,7 +15,8 @@ TRIM_BITS = 3
 
 PARAM_FILE = os.path.join("params", "trim.spice")
 WHOLE_DECK = os.path.join("benches", "whole.sp")
-DECODER_NETLIST = os.path.join("build", "decoder", "foudra_decoder.spice")
+DECODER_NETLIST = os.path.join("build", "decoder", "foudra_decoder_cosim.spice")
+CORE_NETLIST = os.path.join("spice", "foudra_core.spice")
 
 INCLUDE_PATTERN = re.compile(r"^\s*\.include\s+\"?([^\s\"]+)\"?\s*$", re.IGNORECASE)
 SUBCKT_PATTERN = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
@@ -135,15 +137,17 @@ def circuit_files(root, netlist=None, deck=WHOLE_DECK, leave_out=(PARAM_FILE,), 
     return names
 
 
-def check_cells(netlist, decoder):
-    """Name the kit cells of the decoder that the netlist lacks, ahead
-    of ngspice, which would only say that a subcircuit is unknown."""
+def check_cells(netlist, *sources):
+    """Name the kit cells of the sources (the core and its decoder) that the
+    netlist lacks, ahead of ngspice, which would only say that a subcircuit
+    is unknown."""
     defined = subcircuits(netlist)
-    with open(decoder, encoding="ascii", errors="replace") as handle:
-        used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\s*$", handle.read(), re.MULTILINE))
-    missing = sorted(used - defined)
-    if missing:
-        raise MeasureError(f"the bench's cell list lacks {', '.join(missing)}, used by {decoder}")
+    for source in sources:
+        with open(source, encoding="ascii", errors="replace") as handle:
+            used = set(re.findall(r"\b(sky130_fd_sc_hd__\w+)\s*$", handle.read(), re.MULTILINE))
+        missing = sorted(used - defined)
+        if missing:
+            raise MeasureError(f"the bench's cell list lacks {', '.join(missing)}, used by {source}")
 
 
 def signoff_paths():
@@ -208,9 +212,10 @@ def run_lines(sources, stop, max_step, data):
 
 # Simulation
 
-def simulate(folder, decks):
-    """Run each (deck, outputs) in an ngspice of its own, all at once, and
-    fail on any error line, exit status or missing output."""
+def simulate(folder, decks, parallel=None):
+    """Run each (deck, outputs) in an ngspice of its own, at most parallel at
+    once (all at once when None), in the order given, and fail on any error
+    line, exit status or missing output."""
     # Take signoff's start-up file, as its deck benches do, so that ngspice
     # reads the kit in the same compatibility mode as the whole testbench
     init = os.path.join(os.environ.get("SPICE_USERINIT_DIR", ""), ".spiceinit")
@@ -221,21 +226,37 @@ def simulate(folder, decks):
         os.remove(local)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
 
+    if parallel is not None and parallel < 1:
+        raise MeasureError(f"{parallel} ngspice runs at once: at least one is needed")
+    waiting = list(decks)
     running = []
-    for deck, outputs in decks:
-        for name in outputs:
-            if os.path.exists(os.path.join(folder, name)):
-                os.remove(os.path.join(folder, name))
-        log = os.path.splitext(deck)[0] + ".log"
-        handle = open(log, "w", encoding="ascii", errors="replace")
-        process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                   stderr=subprocess.STDOUT, env=environment)
-        running.append((process, handle, log, outputs))
+    finished = []
+    while waiting or running:
+        # Start the next decks while there is room
+        while waiting and (parallel is None or len(running) < parallel):
+            deck, outputs = waiting.pop(0)
+            for name in outputs:
+                if os.path.exists(os.path.join(folder, name)):
+                    os.remove(os.path.join(folder, name))
+            log = os.path.splitext(deck)[0] + ".log"
+            handle = open(log, "w", encoding="ascii", errors="replace")
+            process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=handle,
+                                       stderr=subprocess.STDOUT, env=environment)
+            running.append((process, handle, log, outputs))
+
+        # Wait for one to end
+        done = [entry for entry in running if entry[0].poll() is not None]
+        if not done:
+            time.sleep(1)
+            continue
+        for entry in done:
+            running.remove(entry)
+            entry[1].close()
+            finished.append(entry)
 
     problems = []
-    for process, handle, log, outputs in running:
-        status = process.wait()
-        handle.close()
+    for process, handle, log, outputs in finished:
+        status = process.returncode
         with open(log, encoding="ascii", errors="replace") as text:
             failures = [line.strip() for line in text if FAILURE_PATTERN.match(line)]
         missing = [name for name in outputs if not os.path.isfile(os.path.join(folder, name))]

@@ -7,7 +7,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 # Layers shown, as GDS layer/datatype, from the bottom up
-SHOWN = ["64/20", "65/20", "66/20", "67/20", "68/20", "69/20", "70/20", "71/20", "89/44"]
+SHOWN = ["64/20", "65/20", "66/20", "67/20", "68/20", "69/20", "70/20", "71/20", "72/20", "89/44"]
 
 
 def main():

@@ -97,11 +97,11 @@ def write_characterisation_deck(path, root, header, netlist):
     # levels that the LO buffer and the enable drivers hold between edges.
     enables = " ".join(f"en{segment}" for segment in reversed(range(len(SEGMENT_UNITS))))
     lines += ["",
-              f"xarray p_pdrv p_ndrv m_pdrv m_ndrv {enables} top_p top_m avdd 0 foudra_main_array",
+              f"xarray p_drv m_drv {enables} top_p top_m avdd 0 foudra_main_array",
               "vavdd avdd 0 dc {vdd} ac 0",
               "vtop_p top_p 0 dc 0 ac 0",
               "vtop_m top_m 0 dc 0 ac 0"]
-    for rail in ("p_pdrv", "p_ndrv", "m_pdrv", "m_ndrv"):
+    for rail in ("p_drv", "m_drv"):
         lines.append(f"v{rail} {rail} 0 dc 0")
     for segment in range(len(SEGMENT_UNITS)):
         lines.append(f"ven{segment} en{segment} 0 dc 0")
@@ -117,9 +117,9 @@ def write_characterisation_deck(path, root, header, netlist):
     lines.append("destroy all")
 
     for name, rails, enabled, source in characterisation_runs():
-        level = "{vdd}" if rails == "low" else "0"
+        level = "{vdd}" if rails == "high" else "0"
         lines.append(f"echo array run {name}")
-        for rail in ("p_pdrv", "p_ndrv", "m_pdrv", "m_ndrv"):
+        for rail in ("p_drv", "m_drv"):
             lines.append(f"alter v{rail} dc = {level}")
         for segment in range(len(SEGMENT_UNITS)):
             lines.append(f"alter ven{segment} dc = {'{vdd}' if segment in enabled else '0'}")
@@ -425,7 +425,8 @@ def model_and_sweep(codes, cycles_per_code):
     folder, header, netlist = core_deck.signoff_paths()
     root = os.getcwd()
     vdd = measure._supply_voltage(None)
-    core_deck.check_cells(netlist, os.path.join(root, core_deck.DECODER_NETLIST))
+    core_deck.check_cells(netlist, os.path.join(root, core_deck.CORE_NETLIST),
+                          os.path.join(root, core_deck.DECODER_NETLIST))
     trim_code = trim.read_recorded(os.path.join(root, core_deck.PARAM_FILE))
 
     sweep_deck = os.path.join(folder, "sweep.sp")

@@ -140,16 +140,13 @@ def circuit_files(root, netlist=None):
     return core_deck.circuit_files(root, netlist, progress=progress)
 
 
-def sessions_of(runs, count):
-    """Split the static runs and the sweep over count ngspice sessions. One
-    session holds everything; with more, the sweep takes a session of its
-    own and the static runs are dealt over the others in turn."""
-    if count < 1:
-        raise MeasureError(f"{count} sessions: at least one is needed")
-    if count == 1:
-        return [(list(runs), True)]
-    static = [list(runs[index::count - 1]) for index in range(count - 1)]
-    return [(part, False) for part in static if part] + [([], True)]
+def sessions_of(runs):
+    """One ngspice session for the sweep, first because it is the longest,
+    and one for each static run. The decoder runs in co-simulation, whose
+    state does not return to the start when a session runs a second
+    transient (Design failures, "Trim search with the decoder in
+    co-simulation")."""
+    return [([], True)] + [([run], False) for run in runs]
 
 
 def session_outputs(runs, sweep):
@@ -319,14 +316,15 @@ def search(mode, sessions=1):
              + " ".join(f"{code}/{trim}" for code, trim in runs)
              + f" (code/trim), recorded {recorded}, then the 16-code sweep at trim code {MID_TRIM}")
 
-    check_cells(netlist, os.path.join(root, core_deck.DECODER_NETLIST))
+    check_cells(netlist, os.path.join(root, core_deck.CORE_NETLIST),
+                os.path.join(root, core_deck.DECODER_NETLIST))
     decks = []
-    for index, (part, sweep) in enumerate(sessions_of(runs, sessions)):
+    for index, (part, sweep) in enumerate(sessions_of(runs)):
         deck = os.path.join(folder, f"trim_{index}.sp")
         write_deck(deck, part, sweep, vdd, root, header, netlist)
         decks.append((deck, session_outputs(part, sweep)))
     progress(f"running ngspice on {', '.join(deck for deck, _ in decks)}")
-    simulate(folder, decks)
+    simulate(folder, decks, parallel=sessions)
 
     progress(f"measuring the runs in {folder}")
     return measure_folder(folder, runs, vdd, recorded)

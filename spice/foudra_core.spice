@@ -13,18 +13,27 @@ xgate_main lo_in vdd main_gated vdd vss foudra_lo_gate
 xdelay_peak peak_gated peak_lo trim[2] trim[1] trim[0] vdd vss foudra_delay_line
 xdelay_main main_gated main_lo vdd vss vss vdd vss foudra_delay_line
 
-* LO buffers
-xbuffer_main main_lo main_p_pdrv main_p_ndrv main_m_pdrv main_m_ndrv vdd vss foudra_lo_buffer
-xbuffer_peak peak_lo peak_p_pdrv peak_p_ndrv peak_m_pdrv peak_m_ndrv vdd vss foudra_lo_buffer
+* Phase compensation: each path's delay grows with its own array's code, against the
+* switching units' charge term, so that the LO buffers' rails stay independent of the code
+xcomp_main main_lo main_comp
++ main_en[8] main_en[7] main_en[6] main_en[5] main_en[4] main_en[3] main_en[2] main_en[1] main_en[0]
++ vdd vss foudra_phase_comp
+xcomp_peak peak_lo peak_comp
++ peak_en[8] peak_en[7] peak_en[6] peak_en[5] peak_en[4] peak_en[3] peak_en[2] peak_en[1] peak_en[0]
++ vdd vss foudra_phase_comp
+
+* LO buffers, one drive rail a side
+xbuffer_main main_comp main_p_drv main_m_drv vdd vss foudra_lo_buffer
+xbuffer_peak peak_comp peak_p_drv peak_m_drv vdd vss foudra_lo_buffer
 
 * Arrays: both take the drawn array. The peaking array is the same 31 units, and as a
 * schematic it lacked the drawn units' inner wiring, so it ran ahead of the main array
 * and the two added out of phase (Design failures, "Extracted main array lags the
 * schematic peaking array")
-xarray_main main_p_pdrv main_p_ndrv main_m_pdrv main_m_ndrv
+xarray_main main_p_drv main_m_drv
 + main_en[8] main_en[7] main_en[6] main_en[5] main_en[4] main_en[3] main_en[2] main_en[1] main_en[0]
 + main_p main_m vdd vss foudra_main_array
-xarray_peak peak_p_pdrv peak_p_ndrv peak_m_pdrv peak_m_ndrv
+xarray_peak peak_p_drv peak_m_drv
 + peak_en[8] peak_en[7] peak_en[6] peak_en[5] peak_en[4] peak_en[3] peak_en[2] peak_en[1] peak_en[0]
 + peak_p peak_m vdd vss foudra_main_array
 

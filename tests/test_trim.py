@@ -252,23 +252,17 @@ def test_deck_runs_each_static_run_then_the_sweep(tmp_path):
     assert [line.split()[1] for line in lines if line.startswith("wrdata ")] == [trim.SWEEP_DATA]
 
 
-@pytest.mark.parametrize("count", [1, 2, 4, 12])
-def test_sessions_hold_every_run_once(count):
-    print(f"splitting a full search over {count} sessions")
+def test_sessions_hold_every_run_once():
+    print("splitting a full search into sessions of one transient each")
     runs = trim.static_runs(list(range(8)))
-    sessions = trim.sessions_of(runs, count)
+    sessions = trim.sessions_of(runs)
     held = [run for part, _ in sessions for run in part]
     assert sorted(held) == sorted(runs)
+    assert all(len(part) == 1 for part, sweep in sessions if not sweep)
     assert [sweep for _, sweep in sessions].count(True) == 1
-    assert len(sessions) == min(count, len(runs) + 1)
-    if count > 1:
-        assert sessions[-1] == ([], True)
-    assert trim.session_outputs(*sessions[-1])[-1] == trim.SWEEP_DATA
-
-
-def test_no_session_fails():
-    with pytest.raises(measure.MeasureError):
-        trim.sessions_of(trim.static_runs([4]), 0)
+    assert sessions[0] == ([], True)
+    assert len(sessions) == len(runs) + 1
+    assert trim.session_outputs(*sessions[0])[-1] == trim.SWEEP_DATA
 
 
 # Measurement on synthetic waves
@@ -506,6 +500,14 @@ def test_sessions_run_at_once_and_each_is_checked(tmp_path, monkeypatch):
     decks = [(str(tmp_path / "trim_0.sp"), ["first.dat"]), (str(tmp_path / "trim_1.sp"), ["second.dat"])]
     trim.simulate(str(tmp_path), decks)
     assert (tmp_path / "first.dat").is_file() and (tmp_path / "second.dat").is_file()
+
+    # One at a time, and a limit under one fails
+    (tmp_path / "first.dat").unlink()
+    (tmp_path / "second.dat").unlink()
+    trim.simulate(str(tmp_path), decks, parallel=1)
+    assert (tmp_path / "first.dat").is_file() and (tmp_path / "second.dat").is_file()
+    with pytest.raises(measure.MeasureError, match="at least one"):
+        trim.simulate(str(tmp_path), decks, parallel=0)
 
     (tmp_path / "trim_1.sp").write_text(SMALL_DECK.format(name="other.dat"))
     with pytest.raises(measure.MeasureError, match="second.dat"):

@@ -7,22 +7,16 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -20 80 -20 80 100 -80 100 -80 -20 {}
+P 4 5 -80 -20 80 -20 80 80 -80 80 -80 -20 {}
 L 4 -100 0 -80 0 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=p_pdrv dir=in}
-T {p_pdrv} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=p_drv dir=in}
+T {p_drv} -75 -6 0 0 0.2 0.2 {}
 L 4 -100 20 -80 20 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=p_ndrv dir=in}
-T {p_ndrv} -75 14 0 0 0.2 0.2 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=m_drv dir=in}
+T {m_drv} -75 14 0 0 0.2 0.2 {}
 L 4 -100 40 -80 40 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=m_pdrv dir=in}
-T {m_pdrv} -75 34 0 0 0.2 0.2 {}
-L 4 -100 60 -80 60 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=m_ndrv dir=in}
-T {m_ndrv} -75 54 0 0 0.2 0.2 {}
-L 4 -100 80 -80 80 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=en dir=in}
-T {en} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=en dir=in}
+T {en} -75 34 0 0 0.2 0.2 {}
 L 4 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=top_p dir=inout}
 T {top_p} 75 -6 0 1 0.2 0.2 {}
@@ -35,5 +29,5 @@ T {vdd} 75 34 0 1 0.2 0.2 {}
 L 4 80 60 100 60 {}
 B 5 97.5 57.5 102.5 62.5 {name=vss dir=inout}
 T {vss} 75 54 0 1 0.2 0.2 {}
-T {@symname} 0 105 0 0 0.25 0.25 {hcenter=true}
+T {@symname} 0 85 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 -40 0 0 0.25 0.25 {hcenter=true}

@@ -9,22 +9,24 @@ array modulates the load of the main array without a quarter-wave inverter, and 
 efficiency peaks again at code 31 (6 dB back-off, main array full, peaking array idle).
 
 ```
-                          trim[2:0]
-                              |
-lo_in --+--> LO gate --> delay line (trimmed) --> LO buffer ==4==> peaking array (31 units, drawn) --peak_p, peak_m--+
-(50 ohm)|     ^ peak_run                                             ^ peak_en[8:0]                           |
-        +--> LO gate --> delay line (code 4)  --> LO buffer ==4==> main array (31 units, drawn) --main_p, main_m--+--> output network --> out (50 ohm)
-              (held running)                                         ^ main_en[8:0]         T1: main_p to peak_m
-acw[5:0], bb_clk, rst_n --> decoder --> enable drivers --------------+                      T2: peak_p to main_m
-                                                                                            secondaries in series
+                          trim[2:0]                           peak_en[8:0]
+                              |                                    |
+lo_in --+--> LO gate --> delay line (trimmed) --> phase comp --> LO buffer ==2==> peaking array (31 units, drawn) --peak_p, peak_m--+
+(50 ohm)|     ^ peak_run                                            ^ peak_en[8:0]                                  |
+        +--> LO gate --> delay line (code 4)  --> phase comp --> LO buffer ==2==> main array (31 units, drawn) --main_p, main_m--+--> output network --> out (50 ohm)
+              (held running)                         ^ main_en[8:0]      ^ main_en[8:0]        T1: main_p to peak_m
+acw[5:0], bb_clk, rst_n --> decoder --> enable drivers ---------------------+                     T2: peak_p to main_m
+                                                                                                 secondaries in series
 ```
 
 The peaking LO path stops while the peaking array is idle (codes 0 to 31): the decoder
 registers peak_run with the enables, and a clock gate at the head of the peaking path
 passes whole LO pulses only. The main path has an identical gate held running, so both
-paths keep one delay. Every enabled unit also switches a small MIM capacitor onto each
-drive rail of its array, so the rail edges slow by a fixed amount per code. This cancels part of
-the earlier plate edges of the higher codes, which are the main source of AM-PM.
+paths keep one delay. Each LO buffer drives one rail a side, and each unit takes its
+non-overlap from the opposite switch gate through two-input gates beside its switches. A
+phase compensation block ahead of each LO buffer adds a delay that grows with its own
+array's code, against the earlier plate edges of the higher codes, which are the main
+source of AM-PM; the rails themselves do not change with the code.
 
 ## Results
 
@@ -133,7 +135,7 @@ attempt with its figures.
 ## Getting started
 
 You need the tools of this machine on PATH (ngspice, xschem, yosys, magic, netgen, klayout,
-Icarus Verilog, openroad and the `signoff` sign-off command), the OpenROAD flow scripts
+Icarus Verilog, Verilator with g++, openroad and the `signoff` sign-off command), the OpenROAD flow scripts
 under `$FLOW_HOME` and the SKY130 kit under `$PDK_ROOT`. Two commands do the whole set-up:
 
 | Command | What it does |
@@ -159,7 +161,6 @@ Other targets:
 | `make mismatch` | the whole circuit at tt with the 6 mismatch samples of the inl row and the nominal run (7 runs of about 2.9 GB, six at once) |
 | `make trim` | the full trim search at tt, which writes the best code into `params/trim.spice` |
 | `make crossed` | the short testbenches at the crossed corners, and the table in `doc/crossed_corners.rst` |
-| `make wiring` | the wiring study: the array testbench at the four corners on schematic arrays whose units carry the inner wiring of the single-row unit drawn before, or that of a compact floorplan (`studies/wiring.toml`) |
 | `make layout` | draws the array in Magic (`build/layout/foudra_main_array.gds`), which serves as the main and the peaking array |
 | `make model` | compiles the real-number model in Icarus (the model testbenches compile it again in their run folders) |
 | `make decoder-flow` | the decoder through the stock OpenROAD flow on sky130hd, timed at the slow and fast corners (about a minute) |
@@ -196,9 +197,11 @@ The corners are:
 |---|---|---|
 | network | `benches/network.sp` | AC: load that each array side sees at 900 MHz, network efficiency |
 | delay_line | `benches/delay_line.sp` | delay per trim code on both edges, step, duty, swing |
-| lo_buffer | `benches/lo_buffer.sp` | true and complement skew, dead time between the drive rails, drive edges with all enables low and high |
+| lo_buffer | `benches/lo_buffer.sp` | true and complement skew at the end of the phase split, the two rails' edges and skew, drive edges with all enables low and high, the buffer's supply |
+| phase_comp | `benches/phase_comp.sp` | delay of the phase compensation against the main code 0 to 31 on both edges, its steps, and its change of the duty cycle |
+| drive | `benches/drive.sp` | the drawn array and the main LO path with no load, every enable high and then low: LO path and compensation supply, switching capacitance a unit side, switch-gate edges, on-resistance and f_sw |
 | lo_gate | `benches/lo_gate.sp` | whole pulses at every start and stop of the peaking LO gate, duty, delay, stopped current |
-| unit | `benches/unit.sp` | threshold non-overlap at the switch gates of unit 30 of the drawn array (extracted, every unit on), on-resistance of the schematic unit |
+| unit | `benches/unit.sp` | threshold non-overlap and gate edges at the switch gates of unit 30 of the drawn array (extracted, every unit on), on-resistance of the schematic unit |
 | array | `benches/array.sp` | both LO paths, both arrays (the extracted drawn array) and the output network with static codes 3, 17, 31 and 62: output phase per code, plate and gate timing of main unit 30 |
 | main_array | `benches/main_array.sp` | switch resistance of the drawn array alone (its own configuration) |
 | whole | `benches/whole.sp` | the whole circuit through 16 codes: power, efficiency, INL, AM-PM |
@@ -216,10 +219,14 @@ and 62 after two periods of reset. Each code lasts 8 LO cycles: the first 5 are 
 the last 3 are measured (`scripts/measure.py`). In the CI run of 500da82 at ss_cold the
 output phase of code 8 lay 4.1 degrees from its settled value in the fourth cycle after its
 code change and 0.19 degree in the fifth, and an EVM sweep with 6-cycle codes read it 0.71
-degree away (Design failures, "EVM sweep window too short at ss_cold"). The decoder runs
-as kit standard cells at transistor level on its own supply, with kit buffers driving the
-enable buses, so the efficiency counts the LO gates, LO buffers, delay lines and arrays
-only. The testbench
+degree away (Design failures, "EVM sweep window too short at ss_cold"). The decoder's
+synthesised gate netlist runs in co-simulation (d_cosim, compiled by Verilator from the
+kit's functional cell models, 150 ps from the clock to its outputs), with kit buffers at
+transistor level driving the enable buses on the decoder's own supply, so the efficiency
+counts the LO gates, delay lines, phase compensation, LO buffers and arrays only. The
+transistor netlist took 0.22 ns from the clock to a register output and 0.75 ns to an
+enable bus at tt, the co-simulation 0.20 and 0.73 ns (a deck of the decoder alone,
+2026-12-22). The testbench
 takes time steps of at most 20 ps. At that step a static run at code 31 read an output
 phase 1.8 degrees away from the same run at 5 ps (Design failures, "Trim search cannot
 separate codes 4 and 5"). How much of that differs from code to code, and so enters the
@@ -261,22 +268,20 @@ The peaking delay line's trim sets the skew between the two LO paths. The trim b
 code runs in a transient of its own: reset, one baseband clock edge that registers a
 constant ACW, and 19 LO cycles with time steps of at most 5 ps, of which the last 4 give the
 phase. Code 31 runs once, at trim code 4, because the peaking path is stopped there, and
-code 35 runs once for each trim code searched. Runs that share an ngspice session read the
-circuit once, and each starts from its own operating point. The row trim_settling holds
+code 35 runs once for each trim code searched. Each static run and the sweep take an ngspice
+session of their own (the decoder's co-simulation does not start afresh for a second
+transient in one session; Design failures, "Trim search with the decoder in
+co-simulation"). The row trim_settling holds
 the change between each run's last two 4-cycle windows under 0.02 degree. The bench then
 runs the 16 codes of the whole testbench at trim code 4, with that bench's time steps, and
 prints the untrimmed AM-PM (ampm_untrimmed).
 
-`make trim` searches every code 0 to 7 in four ngspice sessions of about 2.9 GB at once,
+`make trim` searches every code 0 to 7 with four ngspice sessions of about 2.2 GB at once,
 and `scripts/trim.py record` writes the code with the smallest step into
 `params/trim.spice`, which every testbench reads. It refuses a search whose runs had not
-settled. CI runs the same bench in two sessions at once, the static runs and the sweep,
-with the recorded code and its two neighbours, and the row trim_recorded fails when the
-recorded code is no longer the best of the three. A static run does not depend on what ran
-before it in its session: the four static runs of a CI search made while code 4 was
-recorded (code 31, and code 35 at trim codes 3, 4 and 5) wrote the same data, bit for bit,
-as the same runs of the full search below, although each of the three runs at code 35
-followed other runs there.
+settled. CI runs the same bench two sessions at a time, with the recorded code and its two
+neighbours, and the row trim_recorded fails when the
+recorded code is no longer the best of the three.
 
 The code now recorded, 5, came from `make trim` (whole circuit, both arrays extracted) on
 2026-12-21 on this machine: 22 minutes of wall time beside that CI search, and 2.94 GB at
@@ -297,12 +302,12 @@ it, byte for byte.
 
 | Path | Contents |
 |---|---|
-| `xschem/` | leaf cells: `foudra_lo_gate`, `foudra_delay_line`, `foudra_lo_buffer`, `foudra_unit` |
+| `xschem/` | leaf cells: `foudra_lo_gate`, `foudra_delay_line`, `foudra_phase_comp`, `foudra_lo_buffer`, `foudra_unit` |
 | `spice/` | levels above: `foudra_array` (schematic, with wire loads from the extraction, the load in the LO buffer testbench), `foudra_main_array` (the drawn array's schematic), `foudra_core`, `foudra_output_network` |
 | `layout/foudra_main_array.tcl` | the array (main and peaking), drawn common-centroid by a Magic script with the kit's device generators |
 | `rtl/foudra_decoder.sv` | the ACW decoder |
 | `synth/`, `scripts/yosys_to_spice.py` | decoder synthesis to sky130_fd_sc_hd and its SPICE netlist |
-| `studies/wiring.toml`, `scripts/add_wiring.py` | the wiring study's configuration and the script that gives the unit's inner nets their wiring |
+| `spice/foudra_decoder_cosim.v`, `spice/foudra_decoder_cosim.spice.in` | the synthesised decoder in co-simulation for the whole-circuit decks: the wrapper that Verilator compiles with the kit's functional cell models, and the bridges around it (`make decoder` writes `build/decoder/foudra_decoder_cosim.spice`) |
 | `params/trim.spice` | the trim code that the testbenches hold, written by `make trim` |
 | `scripts/measure.py`, `scripts/trim.py`, `scripts/core_deck.py` | the measurements of the whole, array and trim testbenches, and the whole-circuit decks of the command testbenches |
 | `model/` | the real-number SystemVerilog model (`foudra_model.sv`, with the package that maps a code to units) and its code table |
