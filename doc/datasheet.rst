@@ -49,14 +49,16 @@ with the passives at the matching extreme). The column From says whether a figur
 from the model, a schematic, or transistors with the drawn arrays extracted
 (capacitance only). A whole-circuit figure holds every analog block as transistors from its
 schematic beside the extracted arrays, and the decoder's synthesised netlist in
-co-simulation with its enable drivers as transistors. The trim code is TRIMCODE at every
+co-simulation with its enable drivers as transistors. The trim code is 0 at every
 corner. A row marked missed stands in ``signoff/pending`` with its best figure and its
 reason. The switch drive is rebuilt (one drive rail a side, break-before-make at each
 switch, a phase compensation block ahead of each LO buffer), but its drawn units switch
-about 169 fF a unit side against a budget of 90 fF, so the output power, both efficiency
-rows and the AM-PM rows still miss at the slow corners, with the drive's own rows
-(capacitance, gate edges, f_sw) and the non-overlap limits at ss_cold and at ff_cold and
-85 C.
+about 169 fF a unit side against a budget of 90 fF, so both efficiency rows miss (full
+power is met at ff_cold alone), the AM-PM rows miss at the slow corners, and the drive's
+own rows (capacitance, gate edges, f_sw) and the non-overlap limits at ss_cold and at
+ff_cold and 85 C miss with them. The output power is met at every corner. The INL under
+mismatch misses by 0.073 LSB in one of six samples, and the model's phase by 0.18 and 0.38
+degree at tt and ff_cold.
 
 .. include:: datasheet_results.rst
 

@@ -1,6 +1,6 @@
 .. Written by scripts/results_table.py from the output folder of a sign-off run; do not edit.
 
-Figures from the CI run of 76c40d0 (.ci/run on a clean clone with an empty HOME, 2026-12-22).
+Figures from the CI run of 87dadb9.
 
 .. list-table::
    :header-rows: 1
@@ -16,31 +16,31 @@ Figures from the CI run of 76c40d0 (.ci/run on a clean clone with an empty HOME,
      - Status
    * - pout
      - at least 13 dBm
-     - 15.199
-     - 12.285
-     - 12.695
-     - 16.544
+     - 15.408
+     - 13.491
+     - 13.45
+     - 16.729
      - transistors, whole circuit, both arrays extracted
-     - missed
+     - met
    * - efficiency_full
      - at least 30 %
-     - 30.602
-     - 23.469
-     - 24.399
-     - 32.267
+     - 29.771
+     - 26.31
+     - 25.634
+     - 31.272
      - transistors, whole circuit, both arrays extracted
      - missed
    * - efficiency_backoff
      - at least 22 %
-     - 20.655
-     - 17.504
-     - 17.078
-     - 21.844
+     - 20.101
+     - 18.543
+     - 17.387
+     - 21.239
      - transistors, whole circuit, both arrays extracted
      - missed
    * - efficiency_backoff_stretch
      - at least 28 %
-     - 20.655
+     - 20.101
      -
      -
      -
@@ -48,7 +48,7 @@ Figures from the CI run of 76c40d0 (.ci/run on a clean clone with an empty HOME,
      - stretch, gates nothing
    * - supply_power
      - at most 120 mW
-     - 108.19
+     - 116.68
      -
      -
      -
@@ -56,7 +56,7 @@ Figures from the CI run of 76c40d0 (.ci/run on a clean clone with an empty HOME,
      - met
    * - inl
      - at most 1 LSB
-     - 0.92102 to 1.0035 over 6 samples
+     - 0.93706 to 1.0728 over 6 samples
      -
      -
      -
@@ -64,15 +64,15 @@ Figures from the CI run of 76c40d0 (.ci/run on a clean clone with an empty HOME,
      - missed
    * - ampm
      - at most 8 deg
-     - 21.195
-     - 36.629
-     - 32.109
-     - 14.627
+     - 4.9096
+     - 15.804
+     - 12.111
+     - 1.3488
      - transistors, whole circuit, both arrays extracted
      - missed
    * - ampm_untrimmed
      - printed
-     - 20.412
+     - 9.2414
      -
      -
      -
@@ -96,18 +96,18 @@ Figures from the CI run of 76c40d0 (.ci/run on a clean clone with an empty HOME,
      - met
    * - model_agreement
      - at most 0.3 dB
-     - 0.037154
-     - 0.13473
-     - 0.093539
-     - 0.029163
+     - 0.023628
+     - 0.037758
+     - 0.024273
+     - 0.017988
      - model against transistors, both arrays extracted
      - met
    * - evm
      - at most -30 dB
-     - -38.752
-     - -38.291
-     - -38.594
-     - -38.665
+     - -38.649
+     - -38.268
+     - -38.589
+     - -38.694
      - model, table from transistors
      - met
    * - decoder_bench
@@ -168,23 +168,23 @@ Figures from the CI run of 76c40d0 (.ci/run on a clean clone with an empty HOME,
      - met
    * - delay_line_max
      - at most 300 ps
-     - 164.39
-     - 242.43
-     - 233.22
-     - 127.33
+     - 163.21
+     - 241.12
+     - 231.96
+     - 126.41
      - schematic
      - met
    * - delay_line_monotonic
      - at least 1 ps
-     - 3.4693
-     - 3.779
-     - 4.7447
-     - 2.3973
+     - 3.477
+     - 3.7934
+     - 4.7263
+     - 2.4009
      - schematic
      - met
    * - delay_line_lsb
      - at most 8 ps
-     - 7.6536
+     - 7.6279
      -
      -
      -
@@ -192,90 +192,154 @@ Figures from the CI run of 76c40d0 (.ci/run on a clean clone with an empty HOME,
      - met
    * - delay_line_duty_low
      - at least 48 %
-     - 50.053
-     - 49.877
-     - 48.841
-     - 50.579
+     - 50.059
+     - 49.902
+     - 48.818
+     - 50.586
      - schematic
      - met
    * - delay_line_duty_high
      - at most 52 %
-     - 50.103
-     - 51.541
-     - 49.371
-     - 50.993
+     - 50.093
+     - 51.538
+     - 49.374
+     - 50.984
      - schematic
      - met
    * - delay_line_swing
      - at least 90 %
-     - 99.974
-     - 99.845
-     - 99.777
+     - 99.986
+     - 99.914
+     - 99.821
      - 99.999
+     - schematic
+     - met
+   * - phase_comp_monotonic
+     - at least 0 ps
+     - 3.179
+     - 5.722
+     - 5.406
+     - 1.726
+     - schematic
+     - met
+   * - phase_comp_duty_0
+     - -1 to 1 %
+     - -0.20826
+     - -0.45666
+     - -0.50373
+     - 0.31095
+     - schematic
+     - met
+   * - phase_comp_duty_31
+     - -1 to 1 %
+     - -0.28548
+     - 0.7119
+     - -0.44532
+     - 0.34173
      - schematic
      - met
    * - antiphase_skew
      - at most 5 ps
-     - 2.938
-     - 7.742
-     - 6.157
-     - 2.41
+     - 1.707
+     - 2.072
+     - 3.281
+     - 0.152
      - schematic
-     - missed
+     - met
    * - enable_delay_change
      - at most 2 ps
-     - 11.888
-     - 24.771
-     - 19.454
-     - 7.152
-     - schematic
-     - missed
-   * - rail_dead_time
-     - at least 30 ps
-     - 52.735
-     - 81.068
-     - 73.851
-     - 39.5
+     - 0.201
+     - 0.257
+     - 0.216
+     - 0.267
      - schematic
      - met
    * - nonoverlap_min
      - at least 10 ps
-     - 11.475
-     - 58.292
-     - 27.598
-     - 4.447
+     - 22.589
+     - 78.805
+     - 22.645
+     - 25.045
      - transistors, extracted array
-     - missed
+     - met
    * - nonoverlap_min_hot
      - at least 10 ps
      -
      -
      -
-     - -12.409 (temp=85)
+     - 3.311 (temp=85)
      - transistors, extracted array
      - missed
    * - nonoverlap_max
      - at most 60 ps
-     - 40.827
-     - 120.14
-     - 70.476
-     - 32.061
+     - 61.657
+     - 110.24
+     - 100.3
+     - 39.897
      - transistors, extracted array
      - missed
    * - switch_resistance
      - at most 10 ohm
-     - 7.6962
-     - 9.4752
-     - 9.4635
-     - 6.4315
+     - 7.4475
+     - 9.1403
+     - 9.1572
+     - 6.2059
      - transistors, extracted array
      - met
+   * - drive_capacitance
+     - at most 90 fF
+     - 169.27
+     -
+     -
+     -
+     - transistors, extracted array
+     - missed
+   * - drive_capacitance_idle
+     - at most 10 fF
+     - 0.0018281
+     -
+     -
+     -
+     - transistors, extracted array
+     - met
+   * - lo_path_power
+     - at most 5.5 mW
+     - 3.4824
+     -
+     -
+     -
+     - transistors, extracted array
+     - met
+   * - phase_comp_power
+     - at most 0.5 mW
+     - 0.49038
+     -
+     -
+     -
+     - transistors, extracted array
+     - met
+   * - gate_transition
+     - at most 110 ps
+     - 110.16
+     - 148.12
+     - 146.37
+     - 88.094
+     - transistors, extracted array
+     - missed
+   * - switching_frequency
+     - at least 7.5 GHz
+     - 4.8168
+     -
+     -
+     -
+     - transistors, extracted array
+     - missed
    * - lo_gate_pulse_min
      - at least 90 %
      - 99.923
      - 99.228
      - 98.95
-     - 99.538
+     - 99.539
      - schematic
      - met
    * - lo_gate_runts
@@ -306,7 +370,7 @@ Figures from the CI run of 76c40d0 (.ci/run on a clean clone with an empty HOME,
      - -1 to 1 %
      - -0.02682
      - 0.38295
-     - -0.52038
+     - -0.52029
      - 0.23859
      - schematic
      - met
@@ -321,17 +385,17 @@ Figures from the CI run of 76c40d0 (.ci/run on a clean clone with an empty HOME,
    * - lo_gate_input_cap
      - at most 30 fF
      - 18.598
-     - 16.961
+     - 16.96
      - 18.139
      - 18.938
      - schematic
      - met
    * - lo_gate_stopped_current
      - at most 1000 nA
-     - 47.595
-     - 44.935
-     - 66.854
-     - 32.875
+     - 47.59
+     - 44.936
+     - 66.882
+     - 32.858
      - schematic
      - met
    * - lo_gate_stopped_level
@@ -344,44 +408,44 @@ Figures from the CI run of 76c40d0 (.ci/run on a clean clone with an empty HOME,
      - met
    * - array_ampm_main
      - at most 4 deg
-     - 13.274
-     - 26.179
-     - 21.11
-     - 9.4331
+     - 2.6981
+     - 9.9949
+     - 6.5983
+     - 0.64458
      - transistors, both arrays extracted
      - missed
    * - array_ampm
      - at most 8 deg
-     - 19.019
-     - 35.911
-     - 30.545
-     - 12.072
+     - 4.7918
+     - 15.668
+     - 11.995
+     - 1.0596
      - transistors, both arrays extracted
      - missed
    * - inl_corners
      - at most 1 LSB
-     - 0.95481
-     - 3.9751
-     - 2.4085
-     - 0.70664
+     - 0.99412
+     - 1.9328
+     - 1.3552
+     - 0.91372
      - transistors, whole circuit, both arrays extracted
      - stretch, gates nothing
    * - model_static_inl
      - at most 1 LSB
-     - 0.34413
-     - 0.60801
-     - 0.24825
-     - 0.41224
+     - 0.33437
+     - 0.59208
+     - 0.27631
+     - 0.46173
      - model, from the extracted array
      - met
    * - model_phase
      - at most 2 deg
-     - 0.75765
-     - 0.58847
-     - 0.51495
-     - 0.78644
+     - 2.184
+     - 1.6373
+     - 1.0782
+     - 2.3776
      - model against transistors, both arrays extracted
-     - met
+     - missed
    * - trim_recorded
      - 0
      - 0
@@ -392,7 +456,7 @@ Figures from the CI run of 76c40d0 (.ci/run on a clean clone with an empty HOME,
      - met
    * - trim_settling
      - at most 0.02 deg
-     - 0.00011202
+     - 0.0014525
      -
      -
      -

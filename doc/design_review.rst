@@ -236,10 +236,13 @@ seeded OFDM calculation. The cases below came from that reading.
        static runs and one 16-code sweep, in two ngspice sessions at once. Under signoff's
        start-up file ngspice read and expanded the whole circuit in about 20 s (a trim
        search, ``rusage all``), so a run's time is its transient, most of it spent loading
-       the kit's devices. The whole run is to be cut at that source, the count of kit
-       device instances. The model's sweep holds 8 codes and the EVM's windows are 7 LO
-       cycles a code (case 16). Cutting the device count goes with the rebuilt switch
-       drive.
+       the kit's devices. The whole run is cut at that source, the count of kit device
+       instances: the decoder's gate netlist runs in co-simulation (Verilator) with its
+       enable drivers still transistors, and each drawn array holds 1116 extracted
+       instances instead of 1426 (two-finger PMOS and one-finger NMOS switches, no fixed
+       inverters or compensation capacitors in the units). The model's sweep holds 8 codes
+       and the EVM's windows are 7 LO cycles a code (case 16). CI's time is recorded in the
+       README.
      - CI wall time recorded in the README at each landing
    * - 23
      - A steady-state trim search repeats itself, but a bias that the full search and CI's

@@ -19,6 +19,8 @@ SOURCES = {
     "trim": "transistors, whole circuit, both arrays extracted",
     "array": "transistors, both arrays extracted",
     "unit": "transistors, extracted array",
+    "drive": "transistors, extracted array",
+    "phase_comp": "schematic",
     "network": "schematic (AC)",
     "delay_line": "schematic",
     "lo_buffer": "schematic",

@@ -31,42 +31,39 @@ source of AM-PM; the rails themselves do not change with the code.
 ## Results
 
 Every figure below comes from one `signoff run` of `signoff/foudra.toml` (`.ci/run` on a
-clean clone of commit 76c40d0 of this design with an empty HOME, 2026-12-22, 62 minutes;
-the commits after it change only the documents, one comment in `scripts/model.py`, a
-progress line in `tests/test_decoder_sim.py` and the wording of the run in `make
-datasheet`, and add the datasheet's plots and results table, which that target made from
-the run's output). It ended in SIGNOFF OPEN:
-every row that failed stands in `signoff/pending`. The transistor rows of the
-specification come from the whole circuit with the drawn array, extracted (capacitance
-only), as both the main and the peaking array, every other block as transistors from its
-schematic, and the decoder as kit standard cells. The model rows come from the real-number
-model against the whole circuit, and the decoder rows from the RTL in Icarus and the
-decoder's routed layout. The block rows come from each block's schematic, except the unit
-and array rows, which hold the extracted array. The drawn array's own configuration
-(`signoff/foudra_main_array.toml`) passed in the same run: no DRC error in either deck, LVS
-matched, and a switch resistance of 9.46 ohm at ss_cold against 10 (extracted layout). The
-circuit is the one of the CI runs of 500da82 and 1879520, at the same trim code 5, and
-every figure of the whole, array and block benches came out the same to the digits shown.
-The Datasheet gives every row at every corner.
+clean clone of commit 87dadb9 of this design with an empty HOME, 2026-12-22, 71 minutes;
+the commits after it change only the documents and the list of open items, and add the
+datasheet's plots and results table, which `make datasheet` made from the run's output). It
+ended in SIGNOFF FAIL for two items of the list of open items alone, which had been
+written before the run: it still held pout, which the run met, and lacked inl, which one
+mismatch sample missed. The list now follows the run, and every other row that failed
+stood in it with its reason. The transistor
+rows of the specification come from the whole circuit with the drawn array, extracted
+(capacitance only), as both the main and the peaking array, every other analog block as
+transistors from its schematic, and the decoder's synthesised netlist in co-simulation with
+its enable drivers as transistors. The model rows come from the real-number model against
+the whole circuit, and the decoder rows from the RTL and the synthesised netlist in Icarus
+and the decoder's routed layout. The block rows come from each block's schematic, except
+the unit, drive and array rows, which hold the extracted array. The drawn array's own
+configuration (`signoff/foudra_main_array.toml`) passed in the same run: no DRC error in
+either deck, LVS matched, and a switch resistance of 9.18 ohm at ss_hot against 10
+(extracted layout). The trim code is 0. The Datasheet gives every row at every corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| pout: output power at code 62 | at least 13 dBm | 15.20 | 12.29 | 12.69 | 16.54 | missed, out of reach with the present drive |
-| efficiency_full: efficiency at code 62 | at least 30 % | 30.6 | 23.5 | 24.4 | 32.3 | missed, out of reach with the present drive |
-| efficiency_backoff: efficiency at code 31 | at least 22 % | 20.7 | 17.5 | 17.1 | 21.8 | missed, out of reach with the present drive |
-| efficiency_backoff_stretch | at least 28 % at tt | 20.7 | | | | missed (stretch) |
-| supply_power: supply power at code 62 | at most 120 mW at tt | 108.2 | | | | met |
-| inl: static AM-AM INL, 6 mismatch samples at tt | at most 1 LSB | 1.0035 (samples 0.92 to 1.0035, nominal 0.95) | | | | missed, open |
-| inl_corners: INL at each corner, nominal (own, stretch) | at most 1 LSB | 0.95 | 3.98 | 2.41 | 0.71 | missed (stretch) |
-| ampm: AM-PM peak to peak, trim code held | at most 8 deg | 21.2 | 36.6 | 32.1 | 14.6 | missed, out of reach with the present drive |
-| ampm_untrimmed: AM-PM at trim code 4 | printed | 20.4 | | | | printed |
-| function_typical: rising steps at tt | at least 15 | 15 | | | | met |
-| function: rising steps | at least 15 | 15 | 15 | 15 | 15 | met |
-| model_agreement: model against transistor amplitude, codes 8 and up | at most 0.3 dB | 0.037 | 0.135 | 0.094 | 0.029 | met |
-| evm: 64-QAM OFDM at 8 dB PAPR through the model | at most -30 dB | -38.75 | -38.29 | -38.59 | -38.66 | met |
-| decoder_bench: failed checks of the decoder testbench | 0 | 0 | | | | met |
-| decoder_reset: unknown outputs after reset | 0 | 0 | | | | met |
-| decoder_route: router violations | 0 | 0 | | | | met |
+| pout: output power at code 62 | at least 13 dBm | 15.41 | 13.49 | 13.45 | 16.73 | met |
+| efficiency_full: efficiency at code 62 | at least 30 % | 29.77 | 26.31 | 25.63 | 31.27 | missed, out of reach with the rebuilt drive |
+| efficiency_backoff: efficiency at code 31 | at least 22 % | 20.10 | 18.54 | 17.39 | 21.24 | missed, out of reach with the rebuilt drive |
+| efficiency_backoff_stretch | at least 28 % at tt | 20.10 | | | | missed (stretch) |
+| supply_power: supply power at code 62 | at most 120 mW at tt | 116.7 | | | | met |
+| inl: static AM-AM INL, 6 mismatch samples at tt | at most 1 LSB | 1.073 (samples 0.937 to 1.073, nominal 0.994) | | | | missed, open |
+| inl_corners: INL at each corner, nominal (own, stretch) | at most 1 LSB | 0.99 | 1.93 | 1.36 | 0.91 | missed (stretch) |
+| ampm: AM-PM peak to peak, trim code held | at most 8 deg | 4.91 | 15.80 | 12.11 | 1.35 | missed at the slow corners |
+| ampm_untrimmed: AM-PM at trim code 4 | printed | 9.24 | | | | printed |
+| function_typical, function: rising steps | at least 15 | 15 | 15 | 15 | 15 | met |
+| model_agreement: model against transistor amplitude, codes 8 and up | at most 0.3 dB | 0.024 | 0.038 | 0.024 | 0.018 | met |
+| evm: 64-QAM OFDM at 8 dB PAPR through the model | at most -30 dB | -38.65 | -38.27 | -38.59 | -38.69 | met |
+| decoder_bench, decoder_reset, decoder_route | 0 | 0 | | | | met |
 | decoder_setup_slack, decoder_hold_slack: slow and fast corners, 5% derate | at least 0 ns | 0.957, 0.324 | | | | met |
 
 The project's own rows from the same run:
@@ -75,62 +72,61 @@ The project's own rows from the same run:
 |---|---|---|---|---|---|---|
 | network_efficiency | at least 70 % | 72.9 | 72.8 | 72.8 | 72.7 | met |
 | network_detune | -25 to 25 deg | -5.6 | 8.4 | 8.4 | -21.8 | met |
-| delay_line_max | at most 300 ps | 164 | 242 | 233 | 127 | met |
+| delay_line_max | at most 300 ps | 163 | 241 | 232 | 126 | met |
 | delay_line_monotonic | at least 1 ps | 3.5 | 3.8 | 4.7 | 2.4 | met |
-| delay_line_lsb | at most 8 ps at tt | 7.65 | | | | met |
+| delay_line_lsb | at most 8 ps at tt | 7.63 | | | | met |
 | delay_line_duty_low, delay_line_duty_high | 48 to 52 % | 50.1 | 49.9, 51.5 | 48.8, 49.4 | 50.6, 51.0 | met |
-| delay_line_swing | at least 90 % | 99.97 | 99.85 | 99.78 | 100.0 | met |
-| antiphase_skew | at most 5 ps | 2.9 | 7.7 | 6.2 | 2.4 | missed, open |
-| enable_delay_change | at most 2 ps | 11.9 | 24.8 | 19.5 | 7.2 | missed, open |
-| rail_dead_time | at least 30 ps | 52.7 | 81.1 | 73.9 | 39.5 | met |
+| delay_line_swing | at least 90 % | 99.99 | 99.91 | 99.82 | 100.0 | met |
+| phase_comp_monotonic | at least 0 ps | 3.18 | 5.72 | 5.41 | 1.73 | met |
+| phase_comp_duty_0, phase_comp_duty_31: duty change | -1 to 1 % | -0.21, -0.29 | -0.46, 0.71 | -0.50, -0.45 | 0.31, 0.34 | met |
+| antiphase_skew | at most 5 ps | 1.71 | 2.07 | 3.28 | 0.15 | met |
+| enable_delay_change | at most 2 ps | 0.20 | 0.26 | 0.22 | 0.27 | met |
 | lo_gate_pulse_min | at least 90 % | 99.9 | 99.2 | 98.9 | 99.5 | met |
 | lo_gate_runts, lo_gate_stray_pulses | 0 | 0 | 0 | 0 | 0 | met |
 | lo_gate_duty_change | -1 to 1 % | -0.03 | 0.38 | -0.52 | 0.24 | met |
 | lo_gate_delay | at most 150 ps | 77.5 | 109.5 | 107.4 | 57.1 | met |
 | lo_gate_stopped_current | at most 1000 nA | 47.6 | 44.9 | 66.9 | 32.9 | met |
 | lo_gate_pulses, lo_gate_input_cap, lo_gate_stopped_level | at least 7, at most 30 fF, at most 50 mV | 7, 18.6, 2.9 | 7, 17.0, 2.7 | 7, 18.1, 3.3 | 7, 18.9, 2.6 | met |
-| nonoverlap_min | at least 10 ps | 11.5 | 58.3 | 27.6 | 4.4 | missed, open |
-| nonoverlap_min_hot: ff_cold at 85 C | at least 10 ps | | | | -12.4 | missed, open |
-| nonoverlap_max | at most 60 ps | 40.8 | 120.1 | 70.5 | 32.1 | missed, open |
-| switch_resistance | at most 10 ohm | 7.70 | 9.48 | 9.46 | 6.43 | met |
-| array_ampm_main | at most 4 deg | 13.3 | 26.2 | 21.1 | 9.4 | missed, open |
-| array_ampm | at most 8 deg | 19.0 | 35.9 | 30.5 | 12.1 | missed, open |
-| trim_recorded | 0 at tt | 0 (steps -0.088, +0.075, +0.224 deg at codes 4, 5, 6) | | | | met |
-| trim_settling | at most 0.02 deg at tt | 0.00011 | | | | met |
-| model_phase: model against transistor phase, codes 8 and up | at most 2 deg | 0.76 | 0.59 | 0.51 | 0.79 | met |
-| model_static_inl: model INL from the characterised ratios, no switching factors | at most 1 LSB | 0.34 | 0.61 | 0.25 | 0.41 | met |
-| decoder_reset_gates: unknown outputs of the synthesised decoder after reset | 0 | 0 | | | | met |
+| drive_capacitance: switching capacitance a unit side, every enable high | at most 90 fF at tt | 169.3 | | | | missed, out of reach with this floorplan |
+| drive_capacitance_idle: every enable low | at most 10 fF at tt | 0.002 | | | | met |
+| lo_path_power: LO gate, delay line, LO buffer and rails | at most 5.5 mW at tt | 3.48 | | | | met |
+| phase_comp_power | at most 0.5 mW at tt | 0.490 | | | | met |
+| gate_transition: slowest switch-gate edge, 10 to 90 % | at most 110 ps | 110.2 | 148.1 | 146.4 | 88.1 | missed |
+| switching_frequency: f_sw of the drawn array | at least 7.5 GHz at tt | 4.82 | | | | missed |
+| nonoverlap_min | at least 10 ps | 22.6 | 78.8 | 22.6 | 25.1 | met |
+| nonoverlap_min_hot: ff_cold at 85 C | at least 10 ps | | | | 3.3 | missed |
+| nonoverlap_max | at most 60 ps | 61.7 | 110.2 | 100.3 | 39.9 | missed |
+| switch_resistance | at most 10 ohm | 7.45 | 9.14 | 9.16 | 6.21 | met |
+| array_ampm_main | at most 4 deg | 2.70 | 9.99 | 6.60 | 0.64 | missed at the slow corners |
+| array_ampm | at most 8 deg | 4.79 | 15.67 | 11.99 | 1.06 | missed at the slow corners |
+| trim_recorded | 0 at tt | 0 (steps +0.301 and +0.559 deg at codes 0 and 1) | | | | met |
+| trim_settling | at most 0.02 deg at tt | 0.0015 | | | | met |
+| model_phase: model against transistor phase, codes 8 and up | at most 2 deg | 2.18 | 1.64 | 1.08 | 2.38 | missed at tt and ff_cold, open |
+| model_static_inl | at most 1 LSB | 0.33 | 0.59 | 0.28 | 0.46 | met |
+| decoder_reset_gates | 0 | 0 | | | | met |
 
-The non-overlap rows come from the unit testbench on unit 30 of the drawn array
-(extracted). In the CI run before this one, on the schematic unit, nonoverlap_min and
-nonoverlap_min_hot were met; the drawn unit's side m falling edge is the short one (Design
-failures, "Non-overlap of the drawn unit").
+The planted faults, each caught in the same run: the LO buffer's complement pass gate
+weakened fails antiphase_skew (12.8 ps at ss_cold); the array's grid giving two slots of
+segment en[5] to en[4] fails model_static_inl (2.18 to 2.43 LSB); the decoder's code-63
+clamp dropped fails decoder_bench (3 failures); and the drawn array's bottom-plate via left
+out fails LVS in its own configuration.
 
-The planted faults, each caught in the same run: the LO buffer's split outputs swapped
-fails rail_dead_time (-87 to -42 ps); the array's grid giving two slots of segment en[5]
-to en[4] fails model_static_inl (2.16 to 2.43 LSB); the decoder's code-63 clamp dropped
-fails decoder_bench (3 failures); and the drawn array's bottom-plate via left out fails
-LVS in its own configuration.
-
-The whole circuit does its job at every corner (15 rising steps), meets the supply power,
-and meets full-power efficiency at tt and ff_cold. The model follows the transistors within
-0.14 dB and 0.79 degree from code 8 up at every corner, the EVM through it lies within
-0.4 dB of its floor of -38.7 to -38.8 dB, which clipping and quantisation set, and the
-decoder meets its testbench, reset test and flow. INL under mismatch misses by 0.0035 LSB
-in one of the six samples. It misses the power at the slow corners, the full-power
-efficiency at the slow corners, the efficiency at code 31 at every corner, AM-PM, and the
-non-overlap of the drawn unit. Fifteen recorded attempts (Design failures) traded the power,
-efficiency, AM-PM and non-overlap rows against each other within the present switch drive,
-so they stand unmet with their best figures until the drive is rebuilt to the budget of the
-architecture's Switch drive section. The INL has no attempt of its own yet. The unit is now drawn in nine columns a side (Main array layout, "Unit cell"),
-which cut each unit side's inner wiring from about 99 to about 60 fF, and halved the
-array's area (Design failures, "Unit drawn in columns"). Against the CI run of the
-single-row unit, the efficiency rose by 0.0 to 3.1 points at code 62 and 1.1 to 2.5 points
-at code 31, the power at ss_hot by 0.45 dB and the AM-PM at ss_cold fell from 38.1 to 36.6
-degrees, while the power at ss_cold fell by 0.36 dB, the AM-PM at tt rose from 15.3 to 21.2
-degrees and the INL under mismatch from 0.79 to 1.0035 LSB. Each row that is not met stands
-in `signoff/pending` with its reason, and the Design failures document records every
-attempt with its figures.
+The switch drive is rebuilt to the plan's Switch drive section in its structure: one drive
+rail a side from the LO buffer, and in each unit an enable NAND2, ratioed sensing gates
+that take the non-overlap from the opposite switch gate, and fan-out-4 inverters into the
+switches, drawn compact with the rails on met5 (135 to 140 fF each); a phase compensation
+block ahead of each LO buffer; and the decoder in co-simulation. Against the CI run of the
+former drive (76c40d0), the LO path fell from 9.5 to 3.5 mW at tt, the output power rose
+to 13.45 dBm and more at every corner (met; 12.29 before at ss_cold), the AM-PM fell from
+21.2 to 4.9 degrees at tt and from 36.6 to 15.8 at ss_cold, the antiphase skew and the
+enable delay change are met, and the efficiency rose at the slow corners (code 62 by 1.2
+to 2.8 points, code 31 by 0.3 to 1.0) and fell at tt and ff_cold (by 0.8 to 1.0 and 0.6). The drawn units switch 169 fF a unit side against a
+budget of 90 fF (about 51 fF of wiring and the crowbar of the sensing gates' fights), so
+both efficiency rows still miss, and the drive's own rows and the non-overlap limits at
+ss_cold and at ff_cold and 85 C miss with them. The trim code that aligns the two paths
+raised the nominal INL from 0.87 to 0.99 LSB, and one mismatch sample reads 1.07. Each row
+that is not met stands in `signoff/pending` with its reason, and the Design failures
+document records every attempt with its figures.
 
 ## Getting started
 
@@ -146,13 +142,14 @@ under `$FLOW_HOME` and the SKY130 kit under `$PDK_ROOT`. Two commands do the who
 The test command is `make check`. It runs the measurement tests (`make test`) and then
 `signoff run` on each configuration in `signoff/` (`make signoff`).
 
-`make whole` prints nothing while the simulation runs. It took 13.0 minutes of wall time
-alone on this machine on 2026-12-21, with 2.94 GB at most (`/usr/bin/time`), and ngspice
-keeps the run's log in `build/signoff/foudra.sim.whole/spec/whole/tt/run.log`, which shows
-the operating point as the transient starts. signoff then prints the figures and the rows,
-and make exits with Error 1 because rows of the whole testbench still miss their limits
-(efficiency_backoff and ampm at tt, each in `signoff/pending`). That exit is the run's
-verdict, not a failure of the run.
+`make whole` prints nothing while the simulation runs. On 2026-12-22 a nominal whole run
+at tt took 17 to 19 minutes of wall time on this machine beside other simulations, with
+2.17 GB at most (`/usr/bin/time`); it was not timed alone. ngspice keeps the run's log in
+`build/signoff/foudra.sim.whole/spec/whole/tt/run.log`, which shows the operating point as
+the transient starts. signoff then prints the figures and the rows, and make exits with
+Error 1 because rows of the whole testbench still miss their limits at tt
+(efficiency_full, efficiency_backoff and ampm, each in `signoff/pending`). That exit is the
+run's verdict, not a failure of the run.
 
 Other targets:
 
@@ -232,34 +229,33 @@ phase 1.8 degrees away from the same run at 5 ps (Design failures, "Trim search 
 separate codes 4 and 5"). How much of that differs from code to code, and so enters the
 AM-PM rows, was not measured.
 
-With both arrays extracted a whole-circuit run holds 2.94 GB (peak resident size from
-`/usr/bin/time`). Under signoff's start-up file ngspice reads and expands the circuit in
-about 20 s (`rusage all` in a trim search: 1.3 s loading, 14.8 s expanding, 4.0 s parsing),
-so a run's time is its transient, of which that search spent three quarters loading the
-kit's devices. `make signoff` runs six testbenches at once, and each command testbench
-runs one ngspice session at a time. In the CI run above `.ci/run` took 62.4 minutes of wall
-time and 325 minutes of CPU on 8 cores (`/usr/bin/time`), with at most 20.7 GB in use on
-the machine (`free`, read every 15 s from its tenth minute on). From the times of each
-run's files:
+With both arrays extracted a whole-circuit run now holds 2.17 GB (peak resident size from
+`/usr/bin/time`), against 2.94 GB before: each drawn array extracts to 1116 device
+instances instead of 1426, and the decoder's 728 transistors run in co-simulation. In a
+deck of the former whole circuit at tt, run by hand with `rusage all` on 2026-12-22,
+putting the decoder into co-simulation cut the subcircuit and parameter expansion from 241
+to 159 s beside other runs. `make signoff` runs six testbenches at once, and each command
+testbench runs its ngspice sessions as the bench says. In the CI run above `.ci/run` took
+71.4 minutes of wall time and 364 minutes of CPU on 8 cores (`/usr/bin/time`), with at
+most 15.4 GB in use on the machine (`free`, read every 15 s). From the times of each run's
+files:
 
 | Testbench | Runs | Each, in CI |
 |---|---|---|
-| whole | 4 corners and 6 mismatch samples | 12.6 to 18.8 minutes, six at once |
-| model | 4 corners | 10.8 to 17.6 minutes (block runs, then the 8-code sweep) |
-| evm | 4 corners | 14.9 to 23.4 minutes (block runs, then the 16-code sweep of 7-cycle codes) |
-| trim | tt | 17.4 minutes (static runs beside the sweep, two sessions) |
-| array | 4 corners | 2.8 to 4.1 minutes |
-| decoder_flow | once | 0.9 minute |
-| every other testbench | | under 1.5 minutes a run |
-| the three faults of `signoff/foudra.toml` | | 58 s in all |
+| whole | 4 corners and 6 mismatch samples | 13.0 to 21.7 minutes, six at once |
+| model | 4 corners | 10.4 to 18.8 minutes (block runs, then the 8-code sweep) |
+| evm | 4 corners | 15.7 to 26.1 minutes (block runs, then the 16-code sweep of 7-cycle codes) |
+| trim | tt | 18.3 minutes (the sweep and four static runs, each in a session of its own, two at once) |
+| array | 4 corners | 2.3 to 3.3 minutes |
+| every other testbench | | under 1 minute a run |
+| the three faults of `signoff/foudra.toml` | | 129 s in all |
 
-The evm testbench at ff_cold ran last, from the 38th to the 61st minute, beside the short
-testbenches. The CI run of 1879520 just before, with 6-cycle EVM codes, took 60.0 minutes
-and 315 of CPU, and that of 500da82, before the model, EVM and decoder testbenches, took
-34.7 minutes and 210 of CPU. The CI budget of the architecture (45 minutes) is not met:
-the model and EVM testbenches add eight runs of about a whole run's length, and the cut in
-device count that would pay for them goes with the rebuilt switch drive. The first cut, on
-schematic arrays with 50 fF rail estimates, took 12 minutes and 1.9 GB a whole run alone.
+The CI run of the former drive (76c40d0) took 62.4 minutes and 325 of CPU. This one took
+longer although each run holds fewer instances: the whole runs took as long as before
+(13.0 to 21.7 minutes against 12.6 to 18.8), the trim search now starts five sessions
+instead of two, and the evm testbench at ff_cold ran last, alone for its last minutes.
+Where the whole run's time goes on the rebuilt drive was not profiled. The CI budget of the
+architecture (45 minutes) is not met.
 
 ## Trim
 
@@ -283,20 +279,16 @@ settled. CI runs the same bench two sessions at a time, with the recorded code a
 neighbours, and the row trim_recorded fails when the
 recorded code is no longer the best of the three.
 
-The code now recorded, 5, came from `make trim` (whole circuit, both arrays extracted) on
-2026-12-21 on this machine: 22 minutes of wall time beside that CI search, and 2.94 GB at
-most in one session (`/usr/bin/time`). The phase steps from code 31 to code 35 were, for
-trim codes 0 to 7: -1.035, -0.761, -0.513, -0.302, -0.088, +0.075, +0.224 and +0.353
-degree, so code 5 is best by 0.013 degree over code 4. The runs' last two windows differed
-by at most 0.00024 degree. A code's step moved by under 0.01 degree when the time steps
-went from 10 to 5 ps, and by 0.06 to 0.11 degree from 20 to 10 ps, where the search chose
-code 4 (Design failures, "Trim search cannot separate codes 4 and 5"). In the CI run above
-the search at codes 4, 5 and 6 took 17.4 minutes beside the whole testbench's second wave,
-read steps of -0.088, +0.075 and +0.224 degree, and wrote the same data, bit for bit, as
-the same runs and the sweep of this full search (`cmp`), so trim_recorded was met. The
-trim bench's deck pieces have since moved into `scripts/core_deck.py`, which the model and
-EVM testbenches share, and a trim deck written after the move matched one written before
-it, byte for byte.
+The code now recorded, 0, came from `make trim` (whole circuit, both arrays extracted, the
+rebuilt switch drive) on 2026-12-22 on this machine: 17.9 minutes of wall time, the first
+of them beside a mismatch run, and 2.17 GB at most in one session (`/usr/bin/time`). The
+phase steps from code 31 to code 35 were, for trim codes 0 to 7: +0.301, +0.559, +0.792,
++0.984, +1.178, +1.324, +1.457 and +1.573 degree, so every code leaves the peaking path
+late and code 0, the shortest delay, is best. The runs' last two windows differed by at
+most 0.0015 degree. The trim range no longer reaches a zero step: the rebuilt LO path
+delays the peaking array's output against the main array's by about 0.3 degree more than
+the shortest trim code removes. At 0.3 degree that step is small beside the AM-PM rows,
+and a shorter delay at code 0 would need a change to the delay line, which was not made.
 
 ## Sources
 
