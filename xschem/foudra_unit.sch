@@ -117,7 +117,7 @@ N 560 -320 540 -320 {lab=p_d}
 C {devices/lab_pin.sym} 540 -320 0 0 {name=l23 sig_type=std_logic lab=p_d}
 N 600 -320 620 -320 {lab=vss}
 C {devices/lab_pin.sym} 620 -320 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {sharp kp fall for MP7} 690 -330 0 0 0.25 0.25 {}
+T {sharp kp fall into the gp driver} 690 -330 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 580 -140 0 0 {name=M7
 L=0.15
 W=0.8
@@ -255,7 +255,7 @@ N 1520 40 1500 40 {lab=p_kn}
 C {devices/lab_pin.sym} 1500 40 0 0 {name=l55 sig_type=std_logic lab=p_kn}
 N 1560 40 1580 40 {lab=vss}
 C {devices/lab_pin.sym} 1580 40 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {NMOS gate fall within 110 ps} 1650 30 0 0 0.25 0.25 {}
+T {NMOS gate fall, break edge} 1650 30 0 0 0.25 0.25 {}
 T {switches} 1980 -610 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2020 -500 0 0 {name=M15
 L=0.15
@@ -402,7 +402,7 @@ N 560 780 540 780 {lab=m_d}
 C {devices/lab_pin.sym} 540 780 0 0 {name=l89 sig_type=std_logic lab=m_d}
 N 600 780 620 780 {lab=vss}
 C {devices/lab_pin.sym} 620 780 0 1 {name=l90 sig_type=std_logic lab=vss}
-T {sharp kp fall for MP7} 690 770 0 0 0.25 0.25 {}
+T {sharp kp fall into the gp driver} 690 770 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 580 960 0 0 {name=M23
 L=0.15
 W=0.8
@@ -540,7 +540,7 @@ N 1520 1140 1500 1140 {lab=m_kn}
 C {devices/lab_pin.sym} 1500 1140 0 0 {name=l121 sig_type=std_logic lab=m_kn}
 N 1560 1140 1580 1140 {lab=vss}
 C {devices/lab_pin.sym} 1580 1140 0 1 {name=l122 sig_type=std_logic lab=vss}
-T {NMOS gate fall within 110 ps} 1650 1130 0 0 0.25 0.25 {}
+T {NMOS gate fall, break edge} 1650 1130 0 0 0.25 0.25 {}
 T {switches} 1980 490 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2020 600 0 0 {name=M31
 L=0.15
