@@ -86,7 +86,13 @@ whole-circuit sweep, predistorts a seeded 5 MHz 64-QAM OFDM (300 subcarriers of 
 symbols, clipped to 8 dB PAPR), quantises it to the ACW, applies the model with an ideal
 phase path and no device noise, and measures the EVM on the data subcarriers after one
 complex gain fit (``scripts/evm.py``). The same chain with the table's own interpolation in
-place of the model reads -38.7 to -38.8 dB, the floor set by clipping and quantisation.
+place of the model reads -38.7 to -38.8 dB, the floor set by clipping and quantisation. The
+table is built at each corner from that corner's own sweep, and the evm row's figures hold
+only for such a table: a table built at tt and held at ss_cold fails the limit of -30 dB
+there. In runs of the evm bench on commit 2f697aa at tt and at ss_cold (``signoff sim``,
+2026-12-23, both arrays extracted), which read -38.65 and -38.27 dB each with its own
+table, the tt table through the ss_cold model read -26.97 dB (``scripts/evm.py`` on the two
+runs' tables).
 
 Trim
 ----
@@ -101,10 +107,14 @@ skew shows as a step there. You run the search with::
 
 It simulates the whole circuit with the drawn arrays at tt, once at code 31 and once at
 code 35 for each trim code, each in a static run of its own that settles to 0.02 degree,
-and writes the best code into ``params/trim.spice``. The code recorded now is 5. The code
-is then held at every corner. On silicon the same procedure applies with a measured phase
-step: step the ACW between 31 and 35 at each trim code and keep the code with the smallest
-phase change at the output.
+and writes the best code into ``params/trim.spice``. The code recorded now is 0. In the
+``make trim`` run that recorded it (2026-12-22, whole circuit with both arrays extracted,
+at tt) every trim code left the peaking path late, with phase steps from code 31 to code 35
+of +0.301, +0.559, +0.792, +0.984, +1.178, +1.324, +1.457 and +1.573 degree for codes 0 to
+7, so code 0 is the end of the range, and a die whose peaking path is later still has no
+code left to correct it. The code is then held at every corner. On silicon the same
+procedure applies with a measured phase step: step the ACW between 31 and 35 at each trim
+code and keep the code with the smallest phase change at the output.
 
 Integration
 -----------

@@ -254,6 +254,12 @@ seeded OFDM calculation. The cases below came from that reading.
        removed: at 20 ps time steps the step at a trim code moved by up to 0.11 degree
        against 5 ps, so the static runs take 5 ps steps.
      - trim testbench, rows trim_settling and trim_recorded
+   * - 24
+     - The datasheet gave trim code 5 where 0 is recorded, omitted that code 0 ends the
+       trim range, and omitted that each corner builds its own EVM table.
+     - minor
+     - Corrected in the datasheet.
+     - none, a document
 
 A reading of the switch drive after both arrays were drawn added cases 18 to 23, with hand
 arithmetic from the kit's gate and drain capacitances and no circuit simulation. Cases 18 to
