@@ -257,6 +257,18 @@ instead of two, and the evm testbench at ff_cold ran last, alone for its last mi
 Where the whole run's time goes on the rebuilt drive was not profiled. The CI budget of the
 architecture (45 minutes) is not met.
 
+A later `.ci/run` on a clean clone of 7266cce (a change to the documents alone) with an
+empty HOME, on 2026-12-23 on this machine with nothing else running, ended in SIGNOFF OPEN
+with the same figures (the results table made from its output matched the committed one
+line for line), but took 135.7 minutes of wall time and 718 of CPU (`/usr/bin/time`), over
+CI's limit of 120 minutes. Every run was slower than in the run above: the whole runs took
+26.7 to 43.5 minutes each, six at once, the model runs 20.0 to 37.2, the evm runs 29.3 to
+46.9, and the evm testbench at ff_cold again ran last, alone for its last 17 minutes. An
+evm run at ss_cold with one other run beside it took 26.0 minutes on the same machine that
+day, against 31.3 in that CI run and 15.7 to 26.1 for the evm runs of the run above, six at
+once. On a machine of this speed CI does not finish within its limit until the runs are cut
+at their source.
+
 ## Trim
 
 The peaking delay line's trim sets the skew between the two LO paths. The trim bench
