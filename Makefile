@@ -29,20 +29,20 @@ test:
 	python3 -m pytest -v tests
 
 # Every configuration in signoff/: the drawn array first, then the whole macro.
-# A whole-circuit run with both arrays extracted holds about 2.9 GB, so six run at
-# once to stay inside the machine's memory.
+# A whole-circuit ngspice session with both arrays extracted holds about 2.2 GB, and the
+# trim bench runs two at once, so seven runs hold at most eight sessions, about 17.5 GB.
 signoff: all
 	signoff run signoff/foudra_main_array.toml
-	signoff run -j 6 signoff/foudra.toml
+	signoff run -j 7 signoff/foudra.toml
 
-# The nominal circuit alone: one run of about 2.9 GB
+# The nominal circuit alone: one run of about 2.2 GB
 whole: all
 	signoff sim signoff/foudra.toml whole --corner tt --samples 0
 
-# The six mismatch samples of the inl row, and the nominal run: seven runs of about 2.9 GB
-# each, six at once to stay inside the machine's memory
+# The six mismatch samples of the inl row, and the nominal run: seven runs of about 2.2 GB
+# each, all at once
 mismatch: all
-	signoff sim signoff/foudra.toml whole --corner tt -j 6
+	signoff sim signoff/foudra.toml whole --corner tt -j 7
 
 clean:
 	rm -rf build

@@ -66,9 +66,15 @@ rload out 0 50
 
 .option klu
 .save v(out) v(lo_src) i(vvdd)
-.tran 5p {18*t_bb} 0 20p
+* Steps of at most 10 ps: at 20 ps the AM-PM of the array testbench read 0.9 degree
+* from its value at 5 ps, at 10 ps 0.03 (Design failures, "Whole circuit at another
+* truncation tolerance")
+.tran 5p {18*t_bb} 0 10p
 
 .control
+* The decoder's XSPICE devices lower ngspice's truncation tolerance to 1 for the
+* whole circuit; hold it at 7, as in the decks without the decoder
+set xtrtol=7
 run
 let out = v(out)
 let idd = -i(vvdd)

@@ -21,6 +21,14 @@ CORE_NETLIST = os.path.join("spice", "foudra_core.spice")
 INCLUDE_PATTERN = re.compile(r"^\s*\.include\s+\"?([^\s\"]+)\"?\s*$", re.IGNORECASE)
 SUBCKT_PATTERN = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
+# The decoder's XSPICE devices make ngspice lower its truncation tolerance
+# trtol from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A'
+# devices"). Every deck that holds the decoder sets it back to 7, the value of
+# the decks without it, so that a sweep and the block runs that the model is
+# fitted from take their time steps alike (Design failures, "Whole circuit at
+# another truncation tolerance").
+TRUNCATION_LINE = "set xtrtol=7"
+
 # ngspice prints these on a run that ended early or a deck it could not read
 FAILURE_PATTERN = re.compile(r"^\s*(error\b|.*simulation\(s\) aborted|.*timestep too small)",
                              re.IGNORECASE)

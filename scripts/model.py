@@ -34,7 +34,7 @@ COMPARE_FROM = 8
 # 1.4 deg between 10 and 20 ps at tt)
 BLOCK_CYCLES = 8
 BLOCK_SETTLE_CYCLES = 5
-MAX_STEP = 20e-12
+MAX_STEP = 10e-12
 
 # The EVM sweep takes 7 LO cycles a code and drops 5, as the whole testbench
 # does, but measures 2. With 6 cycles and 4 dropped it read code 8 at ss_cold
@@ -324,8 +324,8 @@ def write_sweep_deck(path, root, header, netlist, vdd, codes, trim, cycles_per_c
     sources = core_deck.sweep_sources(vdd, codes, trim, cycles_per_code)
     lines = ["* Foudra model comparison sweep, whole circuit", ""]
     lines += core_deck.core_lines(sources, root, header, netlist, progress=progress)
-    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"echo sweep: codes {' '.join(str(code) for code in codes)} at trim code {trim}"]
+    lines += ["", ".control", "set num_threads=1", core_deck.TRUNCATION_LINE, "set wr_singlescale",
+              "set wr_vecnames", f"echo sweep: codes {' '.join(str(code) for code in codes)} at trim code {trim}"]
     lines += core_deck.run_lines(sources, core_deck.sweep_stop(len(codes), cycles_per_code), MAX_STEP, data)
     lines += [".endc", ".end"]
     with open(path, "w", encoding="ascii") as handle:

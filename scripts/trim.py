@@ -37,7 +37,7 @@ SETTLE_LIMIT_DEG = 0.02
 # keeps the whole testbench's step, so that its AM-PM compares with that
 # bench's.
 STATIC_MAX_STEP = 5e-12
-SWEEP_MAX_STEP = 20e-12
+SWEEP_MAX_STEP = 10e-12
 
 SWEEP_DATA = "sweep.dat"
 
@@ -160,7 +160,8 @@ def write_deck(path, runs, sweep, vdd, root, header, netlist):
     first = static_sources(*runs[0], vdd) if runs else sweep_sources(vdd)
     lines = ["* Foudra trim search, whole circuit", ""]
     lines += core_deck.core_lines(first, root, header, netlist, progress=progress)
-    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    lines += ["", ".control", "set num_threads=1", core_deck.TRUNCATION_LINE, "set wr_singlescale",
+              "set wr_vecnames"]
 
     # Static runs, then the sweep, each with every source set afresh
     stop = static_stop()

@@ -10,6 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+import core_deck  # noqa: E402
 import measure  # noqa: E402
 import model  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -270,3 +271,21 @@ def test_block_deck_takes_the_array_testbench(tmp_path):
     assert [line for line in text.splitlines() if line.startswith(".save")] == [".save v(out) v(lo_src) i(vvdd)"]
     assert [line.split()[-1] for line in text.splitlines() if line.startswith("alterparam")] == ["3", "31", "62"]
     assert text.count("wrdata ") == 3 and "foreach" not in text
+
+
+def test_decks_with_the_decoder_hold_the_truncation_tolerance(tmp_path):
+    print("checking that the sweep deck and the whole testbench set xtrtol ahead of their runs")
+    root = tmp_path / "project"
+    (root / "benches").mkdir(parents=True)
+    (root / "spice").mkdir()
+    (root / "benches" / "whole.sp").write_text("* Whole circuit\n.include spice/foudra_core.spice\n")
+    (root / "spice" / "foudra_core.spice").write_text(".subckt foudra_core a b\n.ends\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt foudra_main_array a b\n.ends\n")
+    deck = tmp_path / "sweep.sp"
+    model.write_sweep_deck(str(deck), str(root), "header.spice", str(cells), 1.8, (8, 31, 62), 0, 8, "sweep.dat")
+    lines = deck.read_text().splitlines()
+    first = next(number for number, line in enumerate(lines) if line.startswith("tran "))
+    assert core_deck.TRUNCATION_LINE in lines[:first]
+    whole = (ROOT / "benches" / "whole.sp").read_text().splitlines()
+    assert core_deck.TRUNCATION_LINE in whole[:whole.index("run")]

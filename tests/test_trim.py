@@ -234,6 +234,7 @@ def test_deck_runs_each_static_run_then_the_sweep(tmp_path):
     written = [line.split()[1] for line in lines if line.startswith("wrdata ")]
     assert written == [trim.data_name(code, trim_code) for code, trim_code in runs] + [trim.SWEEP_DATA]
     assert len(trans) == len(runs) + 1
+    assert trim.core_deck.TRUNCATION_LINE in lines[:trans[0]]
 
     # Every source is set afresh ahead of each transient
     start = 0
