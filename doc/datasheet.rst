@@ -77,9 +77,11 @@ switching transient and the compression of the slow corners. Every parameter com
 block runs at the same corner (``scripts/model.py``), and none from the whole-circuit sweep
 that the model is compared with. The model bench runs its own whole-circuit sweep of codes
 8, 16, 24, 31, 39, 47, 55 and 62 and reports the largest amplitude and phase difference from
-code 8 up (rows model_agreement and model_phase in the results above). In the CI run of
-76c40d0 the model followed the transistors within 0.029 to 0.135 dB and 0.51 to 0.79
-degree over the four corners, the largest phase difference at ff_cold.
+code 8 up (rows model_agreement and model_phase in the results above). The block runs and
+the sweep take the same truncation tolerance and steps of at most 10 ps (Design failures,
+"Whole circuit at another truncation tolerance"). In the CI run of 374c3fc the model
+followed the transistors within 0.008 to 0.049 dB and 0.11 to 0.72 degree over the four
+corners, the largest of both at ss_cold.
 
 The EVM bench builds the memoryless AM-AM and AM-PM lookup table from its own 16-code
 whole-circuit sweep, predistorts a seeded 5 MHz 64-QAM OFDM (300 subcarriers of 15 kHz, 40

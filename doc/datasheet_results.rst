@@ -1,6 +1,6 @@
 .. Written by scripts/results_table.py from the output folder of a sign-off run; do not edit.
 
-Figures from the CI run of 87dadb9.
+Figures from the CI run of 374c3fc.
 
 .. list-table::
    :header-rows: 1
@@ -16,31 +16,31 @@ Figures from the CI run of 87dadb9.
      - Status
    * - pout
      - at least 13 dBm
-     - 15.408
+     - 15.405
      - 13.491
      - 13.45
-     - 16.729
+     - 16.727
      - transistors, whole circuit, both arrays extracted
      - met
    * - efficiency_full
      - at least 30 %
-     - 29.771
-     - 26.31
-     - 25.634
-     - 31.272
+     - 29.756
+     - 26.302
+     - 25.631
+     - 31.257
      - transistors, whole circuit, both arrays extracted
      - missed
    * - efficiency_backoff
      - at least 22 %
-     - 20.101
-     - 18.543
-     - 17.387
-     - 21.239
+     - 20.09
+     - 18.534
+     - 17.392
+     - 21.216
      - transistors, whole circuit, both arrays extracted
      - missed
    * - efficiency_backoff_stretch
      - at least 28 %
-     - 20.101
+     - 20.09
      -
      -
      -
@@ -48,7 +48,7 @@ Figures from the CI run of 87dadb9.
      - stretch, gates nothing
    * - supply_power
      - at most 120 mW
-     - 116.68
+     - 116.67
      -
      -
      -
@@ -56,7 +56,7 @@ Figures from the CI run of 87dadb9.
      - met
    * - inl
      - at most 1 LSB
-     - 0.93706 to 1.0728 over 6 samples
+     - 0.94134 to 1.0676 over 6 samples
      -
      -
      -
@@ -64,15 +64,15 @@ Figures from the CI run of 87dadb9.
      - missed
    * - ampm
      - at most 8 deg
-     - 4.9096
-     - 15.804
-     - 12.111
-     - 1.3488
+     - 4.7906
+     - 15.764
+     - 12.099
+     - 1.09
      - transistors, whole circuit, both arrays extracted
      - missed
    * - ampm_untrimmed
      - printed
-     - 9.2414
+     - 9.2124
      -
      -
      -
@@ -96,18 +96,18 @@ Figures from the CI run of 87dadb9.
      - met
    * - model_agreement
      - at most 0.3 dB
-     - 0.023628
-     - 0.037758
-     - 0.024273
-     - 0.017988
+     - 0.012216
+     - 0.049451
+     - 0.0080688
+     - 0.0087881
      - model against transistors, both arrays extracted
      - met
    * - evm
      - at most -30 dB
-     - -38.649
-     - -38.268
-     - -38.589
-     - -38.694
+     - -38.773
+     - -38.325
+     - -38.605
+     - -38.747
      - model, table from transistors
      - met
    * - decoder_bench
@@ -424,10 +424,10 @@ Figures from the CI run of 87dadb9.
      - missed
    * - inl_corners
      - at most 1 LSB
-     - 0.99412
-     - 1.9328
-     - 1.3552
-     - 0.91372
+     - 0.99402
+     - 1.92
+     - 1.355
+     - 0.90743
      - transistors, whole circuit, both arrays extracted
      - stretch, gates nothing
    * - model_static_inl
@@ -440,12 +440,12 @@ Figures from the CI run of 87dadb9.
      - met
    * - model_phase
      - at most 2 deg
-     - 2.184
-     - 1.6373
-     - 1.0782
-     - 2.3776
+     - 0.12156
+     - 0.72237
+     - 0.52321
+     - 0.11293
      - model against transistors, both arrays extracted
-     - missed
+     - met
    * - trim_recorded
      - 0
      - 0
@@ -456,7 +456,7 @@ Figures from the CI run of 87dadb9.
      - met
    * - trim_settling
      - at most 0.02 deg
-     - 0.0014525
+     - 0.0012811
      -
      -
      -

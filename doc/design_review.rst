@@ -260,7 +260,18 @@ seeded OFDM calculation. The cases below came from that reading.
      - minor
      - Corrected in the datasheet.
      - none, a document
+   * - 25
+     - CI on a clean clone took 135.7 minutes, over its limit of 120, and the model's
+       phase missed its row by 1.4 to 2.4 degrees at every code for a cause not analysed.
+     - serious
+     - The decoder's XSPICE devices had lowered the simulator's truncation tolerance to 1
+       in the whole-circuit decks alone. Every deck with the decoder holds it at 7, with
+       steps of at most 10 ps, within 0.03 degree of 5 ps steps in the array testbench.
+     - model testbench, row model_phase at every corner; tests of the written decks; CI
+       wall time in the README
 
 A reading of the switch drive after both arrays were drawn added cases 18 to 23, with hand
 arithmetic from the kit's gate and drain capacitances and no circuit simulation. Cases 18 to
 21 bear on the rebuilt switch drive, cases 22 and 23 on the CI time and the trim search.
+Case 25 came from a CI run that did not finish within its limit, and from the model_phase
+row.

@@ -868,3 +868,60 @@ ran: in the later ones the output stayed under 1 mV, every trim code read the sa
 to 35" (make trim, 2026-12-22). A deck of the decoder alone ran two transients correctly, so
 the cause within the whole deck was not found. Each static run now takes an ngspice session
 of its own, the sweep first, with as many at once as the bench is told.
+
+Whole circuit at another truncation tolerance
+---------------------------------------------
+
+The model's phase followed the block runs it is fitted from, but the whole-circuit sweep
+read 1.4 to 2.4 degrees more at every code (row model_phase, 2.18 degrees at tt and 2.38
+at ff_cold in the CI run of 87dadb9). The whole-circuit decks hold the decoder's XSPICE
+devices, and for them ngspice lowers its truncation tolerance trtol from 7 to 1 for the
+whole circuit ("Reducing trtol to 1 for xspice 'A' devices" in every whole, model sweep,
+evm sweep and trim log), while the block runs, without the decoder, ran at 7. With the
+sweep set back to 7 (``set xtrtol=7``) and 20 ps steps as before, the whole testbench at tt
+read every code's phase 1.35 to 2.48 degrees lower, and model_phase 0.42 degree (signoff
+sim, 2026-12-23).
+
+The same change moved the AM-PM: 5.70 degrees at tt and 16.93 at ss_cold, against 4.91 and
+15.80 at trtol 1. The array testbench at tt, run at both tolerances and three step limits,
+showed which is nearer the converged figure (signoff sim, 2026-12-23, both arrays
+extracted; array_ampm_main and array_ampm):
+
+.. list-table::
+   :header-rows: 1
+
+   * - trtol, largest step
+     - array_ampm_main
+     - array_ampm
+     - array_eff62
+   * - 7, 20 ps
+     - 3.55 deg
+     - 5.22 deg
+     - 29.71 %
+   * - 1, 20 ps
+     - 2.78
+     - 4.94
+     - 29.77
+   * - 7, 10 ps (the bench as committed)
+     - 2.70
+     - 4.79
+     - 29.76
+   * - 7, 5 ps
+     - 2.66
+     - 4.74
+     - 29.78
+   * - 1, 5 ps
+     - 2.67
+     - 4.75
+     - 29.78
+
+At 20 ps trtol 7 leaves 0.9 degree of error in the main half's AM-PM and trtol 1 0.1; at
+10 ps trtol 7 leaves 0.03. Every deck that holds the decoder now sets ``xtrtol=7``, and the
+whole testbench, the model's block runs and its sweep, the evm sweep and the trim sweep take
+steps of at most 10 ps (the trim's static runs keep 5 ps). The whole testbench then read an
+AM-PM of 4.79 degrees at tt and 15.76 at ss_cold, and the model bench a model_phase of 0.12
+degree at tt and 0.11 at ff_cold (signoff sim, 2026-12-23). Beside five other runs a whole
+run at tt took 33.6 minutes at trtol 1 and 17.8 at trtol 7 with 20 ps steps, and beside
+three or four others 22.5 at trtol 7 with 10 ps steps, with about as many accepted time points
+(17,895 against 17,079) as at trtol 1. Where the rest of trtol 1's time went (rejected
+steps or Newton iterations) was not read.

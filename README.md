@@ -31,13 +31,11 @@ source of AM-PM; the rails themselves do not change with the code.
 ## Results
 
 Every figure below comes from one `signoff run` of `signoff/foudra.toml` (`.ci/run` on a
-clean clone of commit 87dadb9 of this design with an empty HOME, 2026-12-22, 71 minutes;
-the commits after it change only the documents and the list of open items, and add the
-datasheet's plots and results table, which `make datasheet` made from the run's output). It
-ended in SIGNOFF FAIL for two items of the list of open items alone, which had been
-written before the run: it still held pout, which the run met, and lacked inl, which one
-mismatch sample missed. The list now follows the run, and every other row that failed
-stood in it with its reason. The transistor
+clean clone of commit 374c3fc of this design with an empty HOME, 2026-12-23, 92.2 minutes;
+the commit after it changes only the documents and the reasons in the list of open items,
+and the datasheet's plots and results table, which `make datasheet` made from the run's
+output). It ended in SIGNOFF OPEN: every row that failed stands in the list of open items
+with its reason. The transistor
 rows of the specification come from the whole circuit with the drawn array, extracted
 (capacitance only), as both the main and the peaking array, every other analog block as
 transistors from its schematic, and the decoder's synthesised netlist in co-simulation with
@@ -52,17 +50,17 @@ either deck, LVS matched, and a switch resistance of 9.18 ohm at ss_hot against 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | pout: output power at code 62 | at least 13 dBm | 15.41 | 13.49 | 13.45 | 16.73 | met |
-| efficiency_full: efficiency at code 62 | at least 30 % | 29.77 | 26.31 | 25.63 | 31.27 | missed, out of reach with the rebuilt drive |
-| efficiency_backoff: efficiency at code 31 | at least 22 % | 20.10 | 18.54 | 17.39 | 21.24 | missed, out of reach with the rebuilt drive |
-| efficiency_backoff_stretch | at least 28 % at tt | 20.10 | | | | missed (stretch) |
+| efficiency_full: efficiency at code 62 | at least 30 % | 29.76 | 26.30 | 25.63 | 31.26 | missed, out of reach with the rebuilt drive |
+| efficiency_backoff: efficiency at code 31 | at least 22 % | 20.09 | 18.53 | 17.39 | 21.22 | missed, out of reach with the rebuilt drive |
+| efficiency_backoff_stretch | at least 28 % at tt | 20.09 | | | | missed (stretch) |
 | supply_power: supply power at code 62 | at most 120 mW at tt | 116.7 | | | | met |
-| inl: static AM-AM INL, 6 mismatch samples at tt | at most 1 LSB | 1.073 (samples 0.937 to 1.073, nominal 0.994) | | | | missed, open |
-| inl_corners: INL at each corner, nominal (own, stretch) | at most 1 LSB | 0.99 | 1.93 | 1.36 | 0.91 | missed (stretch) |
-| ampm: AM-PM peak to peak, trim code held | at most 8 deg | 4.91 | 15.80 | 12.11 | 1.35 | missed at the slow corners |
-| ampm_untrimmed: AM-PM at trim code 4 | printed | 9.24 | | | | printed |
+| inl: static AM-AM INL, 6 mismatch samples at tt | at most 1 LSB | 1.068 (samples 0.941 to 1.068, nominal 0.994) | | | | missed, open |
+| inl_corners: INL at each corner, nominal (own, stretch) | at most 1 LSB | 0.99 | 1.92 | 1.35 | 0.91 | missed (stretch) |
+| ampm: AM-PM peak to peak, trim code held | at most 8 deg | 4.79 | 15.76 | 12.10 | 1.09 | missed at the slow corners |
+| ampm_untrimmed: AM-PM at trim code 4 | printed | 9.21 | | | | printed |
 | function_typical, function: rising steps | at least 15 | 15 | 15 | 15 | 15 | met |
-| model_agreement: model against transistor amplitude, codes 8 and up | at most 0.3 dB | 0.024 | 0.038 | 0.024 | 0.018 | met |
-| evm: 64-QAM OFDM at 8 dB PAPR through the model | at most -30 dB | -38.65 | -38.27 | -38.59 | -38.69 | met |
+| model_agreement: model against transistor amplitude, codes 8 and up | at most 0.3 dB | 0.012 | 0.049 | 0.008 | 0.009 | met |
+| evm: 64-QAM OFDM at 8 dB PAPR through the model | at most -30 dB | -38.77 | -38.32 | -38.61 | -38.75 | met |
 | decoder_bench, decoder_reset, decoder_route | 0 | 0 | | | | met |
 | decoder_setup_slack, decoder_hold_slack: slow and fast corners, 5% derate | at least 0 ns | 0.957, 0.324 | | | | met |
 
@@ -99,9 +97,9 @@ The project's own rows from the same run:
 | switch_resistance | at most 10 ohm | 7.45 | 9.14 | 9.16 | 6.21 | met |
 | array_ampm_main | at most 4 deg | 2.70 | 9.99 | 6.60 | 0.64 | missed at the slow corners |
 | array_ampm | at most 8 deg | 4.79 | 15.67 | 11.99 | 1.06 | missed at the slow corners |
-| trim_recorded | 0 at tt | 0 (steps +0.301 and +0.559 deg at codes 0 and 1) | | | | met |
-| trim_settling | at most 0.02 deg at tt | 0.0015 | | | | met |
-| model_phase: model against transistor phase, codes 8 and up | at most 2 deg | 2.18 | 1.64 | 1.08 | 2.38 | missed at tt and ff_cold, open |
+| trim_recorded | 0 at tt | 0 (steps +0.302 and +0.562 deg at codes 0 and 1) | | | | met |
+| trim_settling | at most 0.02 deg at tt | 0.0013 | | | | met |
+| model_phase: model against transistor phase, codes 8 and up | at most 2 deg | 0.12 | 0.72 | 0.52 | 0.11 | met |
 | model_static_inl | at most 1 LSB | 0.33 | 0.59 | 0.28 | 0.46 | met |
 | decoder_reset_gates | 0 | 0 | | | | met |
 
@@ -118,8 +116,9 @@ switches, drawn compact with the rails on met5 (135 to 140 fF each); a phase com
 block ahead of each LO buffer; and the decoder in co-simulation. Against the CI run of the
 former drive (76c40d0), the LO path fell from 9.5 to 3.5 mW at tt, the output power rose
 to 13.45 dBm and more at every corner (met; 12.29 before at ss_cold), the AM-PM fell from
-21.2 to 4.9 degrees at tt and from 36.6 to 15.8 at ss_cold, the antiphase skew and the
-enable delay change are met, and the efficiency rose at the slow corners (code 62 by 1.2
+21.2 to 4.9 degrees at tt and from 36.6 to 15.8 at ss_cold (CI run of 87dadb9, before the
+whole-circuit decks took the block runs' truncation tolerance and 10 ps steps), the
+antiphase skew and the enable delay change are met, and the efficiency rose at the slow corners (code 62 by 1.2
 to 2.8 points, code 31 by 0.3 to 1.0) and fell at tt and ff_cold (by 0.8 to 1.0 and 0.6). The drawn units switch 169 fF a unit side against a
 budget of 90 fF (about 51 fF of wiring and the crowbar of the sensing gates' fights), so
 both efficiency rows still miss, and the drive's own rows and the non-overlap limits at
@@ -142,20 +141,21 @@ under `$FLOW_HOME` and the SKY130 kit under `$PDK_ROOT`. Two commands do the who
 The test command is `make check`. It runs the measurement tests (`make test`) and then
 `signoff run` on each configuration in `signoff/` (`make signoff`).
 
-`make whole` prints nothing while the simulation runs. On 2026-12-22 a nominal whole run
-at tt took 17 to 19 minutes of wall time on this machine beside other simulations, with
-2.17 GB at most (`/usr/bin/time`); it was not timed alone. ngspice keeps the run's log in
+`make whole` prints nothing while the simulation runs. In the CI run of 374c3fc the
+nominal whole run at tt took 24 minutes of wall time beside six other runs, and on
+2026-12-23 one with the same deck took 22.5 minutes beside three or four others, with 2.17
+GB at most (`/usr/bin/time`); it was not timed alone. ngspice keeps the run's log in
 `build/signoff/foudra.sim.whole/spec/whole/tt/run.log`, which shows the operating point as
 the transient starts. signoff then prints the figures and the rows, and make exits with
 Error 1 because rows of the whole testbench still miss their limits at tt
-(efficiency_full, efficiency_backoff and ampm, each in `signoff/pending`). That exit is the
+(efficiency_full and efficiency_backoff, each in `signoff/pending`). That exit is the
 run's verdict, not a failure of the run.
 
 Other targets:
 
 | Command | What it does |
 |---|---|
-| `make mismatch` | the whole circuit at tt with the 6 mismatch samples of the inl row and the nominal run (7 runs of about 2.9 GB, six at once) |
+| `make mismatch` | the whole circuit at tt with the 6 mismatch samples of the inl row and the nominal run (7 runs of about 2.2 GB, all at once) |
 | `make trim` | the full trim search at tt, which writes the best code into `params/trim.spice` |
 | `make crossed` | the short testbenches at the crossed corners, and the table in `doc/crossed_corners.rst` |
 | `make layout` | draws the array in Magic (`build/layout/foudra_main_array.gds`), which serves as the main and the peaking array |
@@ -223,51 +223,44 @@ transistor level driving the enable buses on the decoder's own supply, so the ef
 counts the LO gates, delay lines, phase compensation, LO buffers and arrays only. The
 transistor netlist took 0.22 ns from the clock to a register output and 0.75 ns to an
 enable bus at tt, the co-simulation 0.20 and 0.73 ns (a deck of the decoder alone,
-2026-12-22). The testbench
-takes time steps of at most 20 ps. At that step a static run at code 31 read an output
-phase 1.8 degrees away from the same run at 5 ps (Design failures, "Trim search cannot
-separate codes 4 and 5"). How much of that differs from code to code, and so enters the
-AM-PM rows, was not measured.
+2026-12-22). The decoder's XSPICE
+devices make ngspice lower its truncation tolerance (trtol) from 7 to 1 for the whole
+circuit, so the testbench sets it back to 7 (`set xtrtol=7`), as in every deck without the
+decoder, and takes time steps of at most 10 ps. In the array testbench at tt that read the
+main half's AM-PM within 0.03 degree of 5 ps steps, where 20 ps steps left 0.1 degree of
+error at trtol 1 and 0.9 at trtol 7; the model's block runs and sweeps and the trim sweep
+take the same tolerance and steps (Design failures, "Whole circuit at another truncation
+tolerance").
 
-With both arrays extracted a whole-circuit run now holds 2.17 GB (peak resident size from
-`/usr/bin/time`), against 2.94 GB before: each drawn array extracts to 1116 device
-instances instead of 1426, and the decoder's 728 transistors run in co-simulation. In a
-deck of the former whole circuit at tt, run by hand with `rusage all` on 2026-12-22,
-putting the decoder into co-simulation cut the subcircuit and parameter expansion from 241
-to 159 s beside other runs. `make signoff` runs six testbenches at once, and each command
-testbench runs its ngspice sessions as the bench says. In the CI run above `.ci/run` took
-71.4 minutes of wall time and 364 minutes of CPU on 8 cores (`/usr/bin/time`), with at
-most 15.4 GB in use on the machine (`free`, read every 15 s). From the times of each run's
-files:
+With both arrays extracted a whole-circuit run holds 2.17 GB (peak resident size from
+`/usr/bin/time`), against 2.94 GB on the former drive: each drawn array extracts to 1116
+device instances instead of 1426, and the decoder's 728 transistors run in co-simulation.
+`make signoff` runs seven testbenches at once, and each command testbench runs its ngspice
+sessions as the bench says (the trim bench two at once, so at most eight sessions). In the
+CI run above `.ci/run` took 92.2 minutes of wall time and 582 minutes of CPU on 8 cores
+(`/usr/bin/time`), with at most 17.5 GB in use on the machine (`free`, read every 30 s).
+From the times of each run's files:
 
 | Testbench | Runs | Each, in CI |
 |---|---|---|
-| whole | 4 corners and 6 mismatch samples | 13.0 to 21.7 minutes, six at once |
-| model | 4 corners | 10.4 to 18.8 minutes (block runs, then the 8-code sweep) |
-| evm | 4 corners | 15.7 to 26.1 minutes (block runs, then the 16-code sweep of 7-cycle codes) |
-| trim | tt | 18.3 minutes (the sweep and four static runs, each in a session of its own, two at once) |
-| array | 4 corners | 2.3 to 3.3 minutes |
-| every other testbench | | under 1 minute a run |
-| the three faults of `signoff/foudra.toml` | | 129 s in all |
+| whole | 4 corners and 6 mismatch samples | 23.1 to 27.3 minutes, seven at once |
+| model | 4 corners | 22.2 to 30.8 minutes (block runs, then the 8-code sweep) |
+| evm | 4 corners | 29.1 to 37.9 minutes (block runs, then the 16-code sweep of 7-cycle codes) |
+| trim | tt | 24.9 minutes (the sweep and four static runs, each in a session of its own, two at once) |
+| array | 4 corners | 4.8 to 7.4 minutes |
+| every other testbench | | under 3 minutes a run |
+| the three faults of `signoff/foudra.toml` | | 242 s in all |
 
-The CI run of the former drive (76c40d0) took 62.4 minutes and 325 of CPU. This one took
-longer although each run holds fewer instances: the whole runs took as long as before
-(13.0 to 21.7 minutes against 12.6 to 18.8), the trim search now starts five sessions
-instead of two, and the evm testbench at ff_cold ran last, alone for its last minutes.
-Where the whole run's time goes on the rebuilt drive was not profiled. The CI budget of the
-architecture (45 minutes) is not met.
-
-A later `.ci/run` on a clean clone of 7266cce (a change to the documents alone) with an
-empty HOME, on 2026-12-23 on this machine with nothing else running, ended in SIGNOFF OPEN
-with the same figures (the results table made from its output matched the committed one
-line for line), but took 135.7 minutes of wall time and 718 of CPU (`/usr/bin/time`), over
-CI's limit of 120 minutes. Every run was slower than in the run above: the whole runs took
-26.7 to 43.5 minutes each, six at once, the model runs 20.0 to 37.2, the evm runs 29.3 to
-46.9, and the evm testbench at ff_cold again ran last, alone for its last 17 minutes. An
-evm run at ss_cold with one other run beside it took 26.0 minutes on the same machine that
-day, against 31.3 in that CI run and 15.7 to 26.1 for the evm runs of the run above, six at
-once. On a machine of this speed CI does not finish within its limit until the runs are cut
-at their source.
+The run before it on this machine, a `.ci/run` on a clean clone of 7266cce (the same design,
+with the whole-circuit decks at the truncation tolerance of 1 that the decoder's XSPICE
+devices set and 20 ps steps, six testbenches at once), took 135.7 minutes of wall time and
+718 of CPU, over CI's limit of 120 minutes: its whole runs took 26.7 to 43.5 minutes each,
+its model runs 20.0 to 37.2, its evm runs 29.3 to 46.9 and its trim run 34. A CI run of
+87dadb9 with the same decks had taken 71.4 minutes on a machine where its whole runs took
+13.0 to 21.7 minutes. The evm testbench
+at ff_cold still starts last among the long runs, because signoff queues the runs in the
+order of the rows, and it ran alone for its last minutes. The CI budget of the architecture
+(45 minutes) is not met.
 
 ## Trim
 
@@ -297,7 +290,9 @@ of them beside a mismatch run, and 2.17 GB at most in one session (`/usr/bin/tim
 phase steps from code 31 to code 35 were, for trim codes 0 to 7: +0.301, +0.559, +0.792,
 +0.984, +1.178, +1.324, +1.457 and +1.573 degree, so every code leaves the peaking path
 late and code 0, the shortest delay, is best. The runs' last two windows differed by at
-most 0.0015 degree. The trim range no longer reaches a zero step: the rebuilt LO path
+most 0.0015 degree. That search ran at the truncation tolerance of 1 that the decoder's
+XSPICE devices set; in the CI run of 374c3fc, at 7, the steps at codes 0 and 1 read +0.302
+and +0.562 degree, and code 0 stays best. The trim range no longer reaches a zero step: the rebuilt LO path
 delays the peaking array's output against the main array's by about 0.3 degree more than
 the shortest trim code removes. At 0.3 degree that step is small beside the AM-PM rows,
 and a shorter delay at code 0 would need a change to the delay line, which was not made.
